@@ -8,7 +8,7 @@ CONFIG  := signoff/hatvane.toml
 ROWS    := tune gain stage noise wakeup powerdown stability oscillation
 BLOCKS  := clock comparator ladder dac_element dac_delay lattice prefilter resonator_ac
 
-.PHONY: all typical blocks test check clean
+.PHONY: all typical blocks test check method-check clean
 
 # stage at typical, results table
 all: typical
@@ -28,8 +28,17 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # whole check, as CI runs it: every configuration in signoff/
+# A stiff retry doubles a run's CPU time, so every one that fired is listed.
 check: test
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config; \
+	    grep -rhs "^stiff retry" build/signoff/$$(basename $$config .toml) || echo "no stiff retry in $$config"; \
+	done
+
+# stage transient under the sign-off options against the gear reference, every corner
+method-check:
+	mkdir -p build
+	signoff sim $(CONFIG) method_check --corner typical,slow_hot,slow_cold,fast_hot,fast_cold -j 5 | tee build/method_check.log
 
 clean:
 	rm -rf build

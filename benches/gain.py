@@ -13,7 +13,7 @@ from measure import bench, calibrate, search, spectrum  # noqa: E402
 def gain():
     code, trials, responses = calibrate.calibrated()
     return calibrate.report(code, trials) + [
-        f"gain_10mhz = {spectrum.interpolate(*responses[code], search.CENTRE_HZ):.5f}",
+        f"gain_10mhz = {spectrum.interpolate(*responses[code]['stage'], search.CENTRE_HZ):.5f}",
     ]
 
 

@@ -30,7 +30,6 @@ vcode4  code4_in 0  0
 xbench emfp emfn clk_in pd_in cal_in code0_in code1_in code2_in code3_in code4_in
 + inp inn outp outn osc d0 d1 d2 d3 d4 d5 d6 d7 ibias_source ibias vdd vref vbench vrefb 0 stage_bench
 
-.options reltol=1e-4 method=gear rshunt=1e12
 .tran 0.25n 400n 0 1n
 
 * averages over eight clock cycles after settling

@@ -71,9 +71,12 @@ idn    0     vgn   dc 0  ac 0
 vcp    cmco  cmc   dc 0  ac 0
 icp    0     cmc   dc 0  ac 0
 
-* Each loop gain comes from a voltage and a current injection at its probe.
-* T = i2 / (i1 v2 + i2^2) - 1 is exact when the forward side draws no signal
-* current back, which holds at a MOS gate.
+* Each loop gain comes from a voltage and a current injection at its probe,
+* combined as T = (Tv Ti - 1) / (Tv + Ti + 2). Tv = -v(return)/v(forward)
+* with the voltage source driven, and Ti = -i(return)/i(forward) with the
+* current source driven. The exact form is needed because the OTA's wide
+* input pair draws gate current through its Miller capacitance at the
+* crossover. Each probe source has the forward side on its plus node.
 .control
 set codes = ( 0 31 )
 foreach code $codes
@@ -96,7 +99,7 @@ foreach code $codes
   alter @vdn[acmag] = 0.5
   alter @vdn[acphase] = 180
   ac dec 50 1e5 1e10
-  let i1 = (i(vdp)-i(vdn))/2
+  let tv = -(v(vgp)-v(vgn))/(v(gp)-v(gn))
   set first = $curplot
   alter @vdp[acmag] = 0
   alter @vdn[acmag] = 0
@@ -104,9 +107,9 @@ foreach code $codes
   alter @idn[acmag] = 0.5
   alter @idn[acphase] = 180
   ac dec 50 1e5 1e10
-  let v2 = v(vgp)-v(vgn)
-  let i2 = (i(vdp)-i(vdn))/2
-  let loop = i2/({$first}.i1*v2 + i2*i2) - 1
+  let forward = i(vdn)-i(vdp)
+  let ti = -(forward - 1)/forward
+  let loop = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   meas ac dm_fu when loop_db=0 fall=last
@@ -122,14 +125,14 @@ foreach code $codes
   * common-mode loop
   alter @vcp[acmag] = 1
   ac dec 50 1e5 1e10
-  let i3 = i(vcp)
+  let tv = -v(cmc)/v(cmco)
   set first = $curplot
   alter @vcp[acmag] = 0
   alter @icp[acmag] = 1
   ac dec 50 1e5 1e10
-  let v4 = v(cmc)
-  let i4 = i(vcp)
-  let loop = i4/({$first}.i3*v4 + i4*i4) - 1
+  let forward = -i(vcp)
+  let ti = -(forward - 1)/forward
+  let loop = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
   meas ac cm_fu when loop_db=0 fall=last

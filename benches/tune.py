@@ -12,11 +12,15 @@ from measure import bench, calibrate, search, spectrum  # noqa: E402
 
 def tune():
     code, trials, responses = calibrate.calibrated()
-    frequency, height = spectrum.peak(*responses[code])
+    frequency, height = spectrum.peak(*responses[code]["stage"])
+    biquad, biquad_height = spectrum.peak(*responses[code]["resonator"])
     return calibrate.report(code, trials) + [
         f"peak_mhz = {frequency / 1e6:.5f}",
         f"peak_gain = {height:.4f}",
         f"peak_error_pct = {(frequency / search.CENTRE_HZ - 1) * 100:.4f}",
+        f"biquad_peak_mhz = {biquad / 1e6:.5f}",
+        f"biquad_peak_gain = {biquad_height:.4f}",
+        f"biquad_to_stage_peak = {biquad / frequency:.4f}",
     ]
 
 

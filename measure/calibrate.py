@@ -7,6 +7,11 @@ Each trial is the peak of the stage's response from the pins to the residue
 output, clocks held and the flash and DAC frozen, with the whole input network
 and the next stage's load in place. The calibration's own rule then picks the
 code. The model's search replaces this once the model exists.
+
+Each run also writes the biquad's own response from the summing node X,
+|v(out)/v(X)|. Its peak lies about 10% above the stage's at typical, because
+X's source resistance is larger than R1, so a search on it would move every
+code by about seven steps.
 """
 
 import functools
@@ -27,14 +32,17 @@ def prime(code, place):
 
     With the clock held, every latch of the flash and the DAC holds its state,
     and an operating point alone lands on their metastable middle, with the DAC
-    switches half on. A few clocks of transient from a quiet input, started
-    from rest (uic) because that operating point is as hard to find, settle
-    them at mid-scale, and the solution found there seeds the operating point.
+    switches half on. A transient from a quiet input, started from rest (uic)
+    because that operating point is as hard to find, settles them at
+    mid-scale, and the solution found there seeds the operating point. Three
+    clocks take the restart through to two DAC latchings; the analog part
+    then settles with the clock stopped, which costs half the CPU time of
+    clocking it throughout and leaves the same state within 1 mV.
     """
-    cycles = 8
-    stop = (cycles + 1) * testbench.PERIOD
+    cycles = 3
+    stop = 9 * testbench.PERIOD
     control = "\n".join([
-        f"tran 0.25n {stop:.6g} 0 1n uic",
+        f"{testbench.transient(stop)} uic",
         "wrnodev prime.txt",
         "let settled = 1",
         "print settled",
@@ -76,8 +84,10 @@ def response_deck(code, name, nodesets=()):
         "op",
         f"ac lin {points} {start:.6g} {stop:.6g}",
         "let gain = (v(outp)-v(outn))/(v(inp)-v(inn))",
+        "let resonator = (v(outp)-v(outn))/(v(xbench.xdut.xp)-v(xbench.xdut.xn))",
         "let pins = v(inp)-v(inn)",
         f"wrdata {name}.txt gain",
+        f"wrdata {name}_resonator.txt resonator",
         f"wrdata {name}_pins.txt pins",
         "let settled = 1",
         "print settled",
@@ -87,14 +97,15 @@ def response_deck(code, name, nodesets=()):
 
 
 def response(code, place=None, state=None):
-    """(frequency, magnitude) of the stage gain at one code."""
+    """(frequency, magnitude) of the stage gain and of the resonator at one code, by name."""
     place = place or ngspice.folder()
     name = f"response_code{code}"
     state = prime(PRIMED, place) if state is None else state
     values, _ = ngspice.run(name, response_deck(code, name, seeds(state, code)), place)
     if "settled" not in values:
         raise ngspice.SimulationError(f"{name}: the AC run did not finish")
-    return spectrum.ac_magnitude(place / f"{name}.txt")
+    return {"stage": spectrum.ac_magnitude(place / f"{name}.txt"),
+            "resonator": spectrum.ac_magnitude(place / f"{name}_resonator.txt")}
 
 
 def pin_ratio(code, frequency, place=None):
@@ -104,13 +115,13 @@ def pin_ratio(code, frequency, place=None):
 
 
 def calibrated(place=None):
-    """(code, trials, responses): responses maps each code run to (frequency, magnitude)."""
+    """(code, trials, responses): responses maps each code run to its responses by name."""
     responses, state = {}, prime(PRIMED, place or ngspice.folder())
 
     @functools.cache
     def peak_at(code):
         responses[code] = response(code, place, state)
-        return spectrum.peak(*responses[code])[0]
+        return spectrum.peak(*responses[code]["stage"])[0]
 
     code, trials = search.search(peak_at)
     peak_at(code)

@@ -14,8 +14,11 @@ circuits/.
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
+import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -77,12 +80,21 @@ def circuit(top="hatvane.sp", netlist=None):
     return without(_flatten(CIRCUITS / top, set()), set())
 
 
+def options():
+    """The simulator options of the sign-off configuration, the one place that sets them."""
+    configuration = tomllib.loads((ROOT / "signoff" / "hatvane.toml").read_text())
+    try:
+        return configuration["spice"]["options"]
+    except KeyError:
+        raise SimulationError("signoff/hatvane.toml sets no [spice] options") from None
+
+
 def header():
-    """Models, temperature and parameters of the corner under test."""
+    """Models, temperature, parameters and options of the corner under test."""
     given = os.environ.get("SIGNOFF_HEADER")
     if given:
         return pathlib.Path(given).read_text()
-    return _flatten(ROOT / "benches" / "kit_typical.inc", set())
+    return _flatten(ROOT / "benches" / "kit_typical.inc", set()) + f"\n.options {options()}\n"
 
 
 def folder():
@@ -115,16 +127,28 @@ def run(name, body, place=None, minutes=30):
 
     A run that stops on a time step too small is run once more at a relative
     tolerance of 1e-4, which the kit's MOS models often need at a sharp edge.
+    The retry is announced on stderr and counted in RETRIES, because it costs
+    about twice the CPU time.
     """
     try:
         return _run(name, body, place, minutes)
     except SimulationError as error:
         if "Timestep too small" not in str(error) or STIFF in body:
             raise
+    RETRIES.append(name)
+    print(f"stiff retry: {name} stopped on a time step too small and runs again at reltol 1e-4",
+          file=sys.stderr, flush=True)
     return _run(name, body.replace("\n.control\n", f"\n{STIFF}\n.control\n", 1), place, minutes)
 
 
 STIFF = ".options reltol=1e-4"
+RETRIES = []
+
+
+def cpu_seconds():
+    """User and system CPU seconds of every simulation that this process has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def _run(name, body, place, minutes):

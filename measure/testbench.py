@@ -14,6 +14,10 @@ PERIOD = 25e-9
 EDGE = 100e-12
 FULL_SCALE = 0.4
 
+# transient steps of the whole-stage runs
+STEP = 0.25e-9
+LONGEST = 2.5e-9
+
 
 def bits(code):
     if not 0 <= code <= 31:
@@ -53,7 +57,12 @@ def stage(code, clock=True, pd="0", cal="0", tone=(0.0, 10e6, 0.0)):
     return "\n".join(lines)
 
 
-def deck(title, body, control, options="method=gear rshunt=1e12"):
+def transient(stop):
+    """The transient line of a whole-stage run."""
+    return f"tran {STEP:.3g} {stop:.6g} 0 {LONGEST:.3g}"
+
+
+def deck(title, body, control):
     """A whole deck: corner header, circuits, bench models, bench lines and control block."""
     models = ngspice._flatten(ngspice.ROOT / "benches" / "bench_models.sp", set())
     return "\n".join([
@@ -61,7 +70,6 @@ def deck(title, body, control, options="method=gear rshunt=1e12"):
         ngspice.header(),
         ngspice.circuit(),
         models,
-        f".options {options}",
         body,
         ".control",
         control,

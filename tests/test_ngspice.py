@@ -38,3 +38,40 @@ def test_other_failures_are_not_retried(monkeypatch):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("x", "t\n.control\n.endc\n")
     assert len(calls) == 1
+
+
+def test_retry_is_announced_and_counted(monkeypatch, capsys):
+    calls = []
+
+    def fake(name, body, place, minutes):
+        calls.append(body)
+        if len(calls) == 1:
+            raise ngspice.SimulationError("deck: ngspice failed (Timestep too small); see x.log")
+        return {}, ""
+
+    monkeypatch.setattr(ngspice, "_run", fake)
+    monkeypatch.setattr(ngspice, "RETRIES", [])
+    ngspice.run("slow_deck", "t\n.control\n.endc\n")
+    assert ngspice.RETRIES == ["slow_deck"]
+    assert "stiff retry: slow_deck" in capsys.readouterr().err
+
+
+def test_options_come_from_the_signoff_configuration(monkeypatch, tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "hatvane.toml").write_text('[spice]\noptions = "method=trap klu"\n')
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path)
+    assert ngspice.options() == "method=trap klu"
+
+
+def test_missing_options_fail(monkeypatch, tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "hatvane.toml").write_text('[library]\ncells = []\n')
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.options()
+
+
+def test_hand_run_header_carries_the_options(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text = ngspice.header()
+    assert f".options {ngspice.options()}" in text and "mos_tt" in text
