@@ -7,8 +7,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/hatvane.toml
 ROWS    := tune gain stage noise wakeup powerdown stability oscillation
 BLOCKS  := clock comparator ladder dac_element dac_delay lattice prefilter resonator_ac
+CROSSED := comparator ladder dac_element dac_delay clock lattice prefilter stability tune powerdown
 
-.PHONY: all typical blocks test check method-check clean
+.PHONY: all typical blocks test check method-check crossed clean
 
 # stage at typical, results table
 all: typical
@@ -39,6 +40,13 @@ check: test
 method-check:
 	mkdir -p build
 	signoff sim $(CONFIG) method_check --corner typical,slow_hot,slow_cold,fast_hot,fast_cold -j 5 | tee build/method_check.log
+
+# shortest testbench of each block at the crossed corners, once, recorded
+crossed:
+	mkdir -p build
+	signoff sim records/crossed.toml $(CROSSED) -j 8 --out build/crossed | tee build/crossed.log
+	signoff sim $(CONFIG) $(CROSSED) --corner fast_hot --at vdd=1.14 -j 8 --out build/crossed_fast_low | tee -a build/crossed.log
+	signoff sim $(CONFIG) $(CROSSED) --corner slow_cold --at vdd=1.26 -j 8 --out build/crossed_slow_high | tee -a build/crossed.log
 
 clean:
 	rm -rf build

@@ -9,9 +9,13 @@ FAILURES = (search.SearchError, ngspice.SimulationError, spectrum.ReadingError)
 
 
 def main(name, function):
-    """Run a bench body; a failed simulation, search or reading exits non-zero with its reason."""
+    """Run a bench body; a failed simulation, search or reading exits non-zero with its reason.
+
+    The last line gives the CPU seconds of every simulation that the bench ran.
+    """
     try:
         lines = function()
     except FAILURES as error:
         sys.exit(f"{name}: {error}")
+    lines.append(f"simulation_cpu_s = {ngspice.cpu_seconds():.1f}")
     print("\n".join(lines))
