@@ -203,3 +203,45 @@ are from schematic simulations at the typical corner unless stated.
      - Both loops close inside resonator_core.
      - benches/stability.py derives the probed copy from the netlist under
        test.
+
+5. Simulation cost
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With KLU, the stage transient's operating point failed at slow_cold
+       (singular matrix at a ladder resistor's inner node, then trouble at
+       the bias pin), where the sparse solver converges
+     - KLU in ngspice pivots on a relative tolerance alone, so gmin stepping
+       meets singular matrices that the sparse solver does not.
+     - The sparse solver is kept for every analysis.
+   * - With the trapezoidal method, the stage transient stopped at fast_cold
+       on a time step too small at the input pin, 1.54 us into the run
+     - The input node (50 ohm, 2 pF and the comparators' kickback) rings
+       under the trapezoidal rule.
+     - Gear integration is kept.
+   * - One ngspice process for the whole search: each new code took 100 to
+       207 s to find its operating point
+     - The .nodeset values of the bank nodes belonged to another code, and
+       the bottom plates of the off bits float.
+     - Seeds written as parameter expressions of the code bits follow
+       alterparam, but each reset then re-reads the deck (4.3 to 6.2 s
+       against 6.4 s to load it), so the search keeps one process per code.
+   * - The settling transient before each search took 85 CPU seconds
+     - Eight clock periods of the whole stage from rest.
+     - Three clocks take the restart through two DAC latchings, and the rest
+       settles with the clock stopped: 44 s under the same load, the same
+       state within 1 mV and the same searched code at typical.
+   * - A search on the biquad's own peak, |v(out)/v(X)|, landed on code 20
+       at typical, where the stage gain at 10 MHz is 1.849, and ran off the
+       top of the bank at both fast corners
+     - That peak lies 10% above the stage's (11.00 against 9.98 MHz at code
+       13, typical), because X is fed from about 320 ohm and R1 is 221 ohm,
+       so X is no voltage source for the biquad.
+     - Not fixed. The search keeps the stage's peak, and the tune testbench
+       prints both peaks and their ratio.
