@@ -9,9 +9,9 @@ xrsp   outp   sense  vss    rppd  w=0.5u  l=38u                      $ 20 kohm, 
 xrsn   outn   sense  vss    rppd  w=0.5u  l=38u
 
 * error pair
-xmt    tail   nbias  vss    vss  sg13_lv_nmos  w=8u    l=0.5u   ng=4    $ 40 uA
-xms    sns    sense  tail   vss  sg13_lv_nmos  w=10u   l=0.2u   ng=2
-xmr    ref    vcm    tail   vss  sg13_lv_nmos  w=10u   l=0.2u   ng=2
+xmt    tail   nbias  vss    vss  sg13_lv_nmos  w=16u   l=0.5u   ng=8    $ 40 uA
+xms    sns    sense  tail   vss  sg13_lv_nmos  w=40u   l=0.2u   ng=8
+xmr    ref    vcm    tail   vss  sg13_lv_nmos  w=40u   l=0.2u   ng=8
 
 * loads
 xmds   sns    sns    vdd    vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=2

@@ -15,9 +15,9 @@
 xpdn   pdb    pd     vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 xpdp   pdb    pd     vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
-xmpb   ibn    ibn    vdd    vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=2    $ 20 uA diode, unit of every PMOS mirror
-xmpm   nbias  ibn    vdd    vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=2
-xmnb   nbias  nbias  vss    vss  sg13_lv_nmos  w=4u    l=0.5u   ng=2    $ 20 uA diode, unit of every NMOS tail
+xmpb   ibn    ibn    vdd    vdd  sg13_lv_pmos  w=16u   l=0.5u   ng=8    $ 20 uA diode, unit of every PMOS mirror
+xmpm   nbias  ibn    vdd    vdd  sg13_lv_pmos  w=16u   l=0.5u   ng=8
+xmnb   nbias  nbias  vss    vss  sg13_lv_nmos  w=8u    l=0.5u   ng=4    $ 20 uA diode, unit of every NMOS tail
 
 xoffp  ibn    pdb    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 xoffn  nbias  pd     vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
@@ -28,7 +28,7 @@ xoff1n o1n    pdb    vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * ---------------------------------------------------------------------------
 * first stage
 * ---------------------------------------------------------------------------
-xmt1   tail1  nbias  vss    vss  sg13_lv_nmos  w=192u  l=0.5u   ng=48   $ 960 uA
+xmt1   tail1  nbias  vss    vss  sg13_lv_nmos  w=384u  l=0.5u   ng=96   $ 960 uA
 xm1p   o1n    inp    tail1  vss  sg13_lv_nmos  w=320u  l=0.3u   ng=32   $ gm near 11 mS, sets the input noise
 xm1n   o1p    inn    tail1  vss  sg13_lv_nmos  w=320u  l=0.3u   ng=32
 
@@ -44,9 +44,13 @@ xrm1n  o1n    mid1   vss    rppd  w=0.5u  l=19u
 * ---------------------------------------------------------------------------
 * second stage
 * ---------------------------------------------------------------------------
-xmt2   tail2  ibn    vdd    vdd  sg13_lv_pmos  w=16u   l=0.5u   ng=8    $ 80 uA
-xm2p   o2n    o1p    tail2  vdd  sg13_lv_pmos  w=20u   l=0.2u   ng=4
-xm2n   o2p    o1n    tail2  vdd  sg13_lv_pmos  w=20u   l=0.2u   ng=4
+* o1 sits only one load gate-source voltage below vdd, which leaves little
+* room for this tail. The pair therefore has its own n-well on tail2, which
+* removes its body effect, and runs wide at 60 uA, so the tail keeps about
+* 50 mV above its saturation voltage at slow_cold.
+xmt2   tail2  ibn    vdd    vdd    sg13_lv_pmos  w=48u   l=0.5u   ng=24   $ 60 uA
+xm2p   o2n    o1p    tail2  tail2  sg13_lv_pmos  w=32u   l=0.2u   ng=8
+xm2n   o2p    o1n    tail2  tail2  sg13_lv_pmos  w=32u   l=0.2u   ng=8
 
 xmcp   o2p    cmc    vss    vss  sg13_lv_nmos  w=4u    l=0.5u   ng=2    $ CMFB sink, 20 uA nominal
 xmcn   o2n    cmc    vss    vss  sg13_lv_nmos  w=4u    l=0.5u   ng=2
