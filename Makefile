@@ -8,7 +8,7 @@ CONFIG  := signoff/hatvane.toml
 ROWS    := tune gain stage noise wakeup powerdown stability oscillation
 BLOCKS  := clock comparator ladder dac_element dac_delay lattice prefilter resonator_ac
 
-.PHONY: all typical blocks test check clean
+.PHONY: all typical blocks layout test check clean
 
 # stage at typical, results table
 all: typical
@@ -22,6 +22,13 @@ typical:
 blocks:
 	mkdir -p build
 	signoff sim $(CONFIG) $(BLOCKS) --corner typical -j 4 | tee build/blocks.log
+
+# drawn resonator core, GDS and plot
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/resonator_core.py
 
 # measurement code
 test:
