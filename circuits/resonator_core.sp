@@ -22,10 +22,4 @@ xc2n   an    vgn  gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gate
 xc1p   outn  ap   gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  cap_bank  nfixed=52.85 nlsb=1.1
 xc1n   outp  an   gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  cap_bank  nfixed=52.85 nlsb=1.1
 
-* wire loads, estimate
-xwvp   vgp   vss  cparasitic  c=30f
-xwvn   vgn   vss  cparasitic  c=30f
-xwop   outp  vss  cparasitic  c=60f
-xwon   outn  vss  cparasitic  c=60f
-
 .ends resonator_core

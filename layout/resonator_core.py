@@ -166,7 +166,7 @@ def mos(kind, x, w, l, ng, drain, gate, source, bulk):
     via("v1", origin - 1.4, y(-0.41))
 
     # jumpers
-    last = "v2" if kind == "n" else "v3"
+    last = "v2" if kind == "n" else "v4"
     stack(origin - 1.4, y(-0.41), "v2", last)
     stack(origin - 0.6, y(finger + 0.7), "v2", last)
     stack(origin + width + 0.6, y(finger + 1.5), "v2", last)
@@ -198,7 +198,7 @@ class Row:
 UNIT = 14.79                     # LSB unit side, as circuits/cap_bank.sp rounds it for 1.1 x 0.30 pF
 UNIT_PITCH_X = 17.0
 UNIT_PITCH_Y = 22.5
-GRID = 11                        # 9 x 9 core of 79 units and 2 dummies, one dummy ring
+GRID = 11
 ARRAY_W = GRID * UNIT_PITCH_X
 ARRAY_H = GRID * UNIT_PITCH_Y
 ZONE = 32.0                      # bank wiring column beside each array column
@@ -349,7 +349,8 @@ via("tv1", CC_X - 3.0, track("o2p") + 1.2)
 # ---------------------------------------------------------------------------
 # Capacitor banks below the NMOS row
 # ---------------------------------------------------------------------------
-# Each bank is a 9 x 9 common-centroid core in a ring of dummy units. Every
+# Each bank is a 9 x 9 common-centroid core of 79 units and one dummy pair,
+# in a ring of dummy units. Every
 # group is point-symmetric about the centre unit, which is bit 0. Dummies
 # are shorted to the top plate. Bottom plates drop to six Metal4 tracks in
 # the gap below their row, which join Metal5 columns beside the array.
@@ -362,7 +363,7 @@ def centroid_order():
             if (row, column) < (GRID - 1 - row, GRID - 1 - column)]
     centre = (GRID - 1) / 2
     half.sort(key=lambda place: ((place[0] - centre) ** 2 + (place[1] - centre) ** 2, place))
-    corners = [(1, 1), (1, GRID - 2)]
+    corners = [(1, 1)]
     order = {(int(centre), int(centre)): "bot0"}
     targets = {"bot1": 1, "bot2": 2, "bot3": 4, "bot4": 8, "minus": 24}
     given = {group: 0 for group in targets}
@@ -373,6 +374,8 @@ def centroid_order():
         order[place] = order[(GRID - 1 - place[0], GRID - 1 - place[1])] = group
     for place in corners:
         order[place] = order[(GRID - 1 - place[0], GRID - 1 - place[1])] = "dummy"
+    if given != targets:
+        raise RuntimeError(f"bank order holds {given} pairs, not {targets}")
     return order
 
 
