@@ -8,7 +8,7 @@ CONFIG  := signoff/hatvane.toml
 ROWS    := tune gain stage noise wakeup powerdown stability oscillation
 BLOCKS  := clock comparator ladder dac_element dac_delay lattice prefilter resonator_ac
 
-.PHONY: all typical blocks layout test check clean
+.PHONY: all typical blocks layout layout-plot test check clean
 
 # stage at typical, results table
 all: typical
@@ -29,6 +29,9 @@ export KLAYOUT_PATH
 
 layout:
 	klayout -zz -r layout/resonator_core.py
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py
 
 # measurement code
 test:
