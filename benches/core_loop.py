@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import bench, loop_break, ngspice, probe  # noqa: E402
+from measure import bench, extracted, loop_break, ngspice, probe  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = (0, 31)
@@ -87,7 +87,7 @@ end
 
 
 def core_loop():
-    circuits = ngspice.circuit()
+    circuits = extracted.merge_parallel(ngspice.circuit())
     stimulus = (ROOT / "benches" / "stability_loop.inc").read_text()
     if "\n.control" not in stimulus:
         raise ngspice.SimulationError("stability_loop.inc has no .control section to replace")

@@ -72,18 +72,33 @@ def pcell(name, **parameters):
 PORTS = ["vgp", "vgn", "ap", "an", "outp", "outn", "code0", "code1", "code2", "code3", "code4",
          "vcm", "ibn", "pd", "vdd", "vss"]
 BANKS = {"c2p": ("ap", "vgp"), "c2n": ("an", "vgn"), "c1p": ("outn", "ap"), "c1n": ("outp", "an")}
-INNER = ["pdb", "nbias", "cmc", "tail1", "o1p", "o1n", "mid1", "tail2", "o2p", "o2n", "mid2",
-         "sense", "cmtail", "sns", "ref"]
-GATES = [f"gate{bit}" for bit in range(5)] + [f"gateb{bit}" for bit in range(5)]
-BOTTOMS = [f"{bank}_bot{bit}" for bank in BANKS for bit in range(5)]
-TRACKS = PORTS + INNER + GATES + BOTTOMS
+
+# Every differential pair lies between two vss shields, and the bank tracks
+# of each bit are mirrored about their middle, so that both halves of the
+# circuit see the same coupling.
+SHIELD = "vss"
+TRACKS = [SHIELD, "vgp", "vgn", SHIELD, "ap", "an", SHIELD, "outp", "outn", SHIELD, "o1p", "o1n", SHIELD,
+          "o2p", "o2n", SHIELD, "mid1", "mid2", "tail1", "tail2", "nbias", "cmc", "sense", "cmtail", "sns",
+          "ref", "ibn", "vcm", "pd", "pdb", "vdd"]
+TRACKS += [f"code{bit}" for bit in range(5)] + [f"gate{bit}" for bit in range(5)]
+TRACKS += [f"gateb{bit}" for bit in range(5)]
+for bit in range(5):
+    TRACKS += [SHIELD, f"c1p_bot{bit}", f"c2p_bot{bit}", f"c2n_bot{bit}", f"c1n_bot{bit}"]
+TRACKS += [SHIELD]
 PITCH = 0.8
 CHANNEL_BOTTOM = 0.0
 CHANNEL_TOP = len(TRACKS) * PITCH + 0.4
+spans = {}
 
 
 def track(net):
     return CHANNEL_BOTTOM + 0.8 + TRACKS.index(net) * PITCH
+
+
+def land(cut, net, x):
+    """A via onto the net's track; the track is drawn later over the span of its vias."""
+    spans.setdefault(net, []).append(x)
+    via(cut, x, track(net))
 
 
 # Jumpers: Metal3 from the NMOS row below, Metal5 from the PMOS row and
@@ -98,7 +113,7 @@ def jumper(layer, net, x, y):
             raise RuntimeError(f"{layer} jumper to {net} at x={x:.2f} meets another at x={other:.2f}")
     used[layer].append((x, low, high))
     rect(layer, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
-    via("v3" if layer == "m3" else "v4", x, track(net))
+    land("v3" if layer == "m3" else "v4", net, x)
 
 
 # ---------------------------------------------------------------------------
@@ -211,6 +226,20 @@ ZONES = [(0.0, ZONE - 2.0), (ZONE + ARRAY_W + 2.0, 2 * ZONE + ARRAY_W - 2.0)]
 # ---------------------------------------------------------------------------
 nrow = Row("n", ROW_START)
 
+# second-stage loads and CMFB first, next to the resistors, so that the
+# high-impedance mid2 and sense nets stay short
+nrow.add(3.0, 0.3, 1, "o2p", "mid2", "vss", "vss")
+nrow.add(3.0, 0.3, 1, "o2n", "mid2", "vss", "vss")
+nrow.add(4.0, 0.5, 2, "o2p", "cmc", "vss", "vss")
+nrow.add(4.0, 0.5, 2, "o2n", "cmc", "vss", "vss")
+nrow.add(4.0, 0.5, 2, "cmc", "cmc", "vss", "vss")
+nrow.add(1.0, 0.13, 1, "cmc", "pd", "vss", "vss")
+nrow.add(40.0, 0.2, 8, "sns", "sense", "cmtail", "vss")
+nrow.add(16.0, 0.5, 8, "cmtail", "nbias", "vss", "vss")
+nrow.add(40.0, 0.2, 8, "ref", "vcm", "cmtail", "vss")
+nrow.add(105.0, 0.3, 21, "outp", "o2n", "vss", "vss")
+nrow.add(105.0, 0.3, 21, "outn", "o2p", "vss", "vss")
+
 # input pair, 1-D common centroid with dummies
 dummy = dict(w=20.0, l=0.3, ng=2, drain="vss", gate="vss", source="vss", bulk="vss")
 nrow.add(**dummy)
@@ -221,24 +250,13 @@ for unit in "ABBAABBAABBAABBA":
         nrow.add(40.0, 0.3, 4, "o1p", "vgn", "tail1", "vss")
 nrow.add(**dummy)
 
-# OTA tails, loads and output sinks
+# first-stage tail and bias
 nrow.add(384.0, 0.5, 96, "tail1", "nbias", "vss", "vss")
 nrow.add(8.0, 0.5, 4, "nbias", "nbias", "vss", "vss")
-nrow.add(16.0, 0.5, 8, "cmtail", "nbias", "vss", "vss")
-nrow.add(40.0, 0.2, 8, "sns", "sense", "cmtail", "vss")
-nrow.add(40.0, 0.2, 8, "ref", "vcm", "cmtail", "vss")
-nrow.add(4.0, 0.5, 2, "cmc", "cmc", "vss", "vss")
-nrow.add(4.0, 0.5, 2, "o2p", "cmc", "vss", "vss")
-nrow.add(4.0, 0.5, 2, "o2n", "cmc", "vss", "vss")
-nrow.add(3.0, 0.3, 1, "o2p", "mid2", "vss", "vss")
-nrow.add(3.0, 0.3, 1, "o2n", "mid2", "vss", "vss")
-nrow.add(105.0, 0.3, 21, "outp", "o2n", "vss", "vss")
-nrow.add(105.0, 0.3, 21, "outn", "o2p", "vss", "vss")
 
 # power-down
 nrow.add(0.5, 0.13, 1, "pdb", "pd", "vss", "vss")
 nrow.add(1.0, 0.13, 1, "nbias", "pd", "vss", "vss")
-nrow.add(1.0, 0.13, 1, "cmc", "pd", "vss", "vss")
 
 # bank driver, units=4
 for bit in range(5):
@@ -264,6 +282,9 @@ ISLAND_END = prow.x - SPACE
 MAIN_WELL = ISLAND_END + 3.0
 prow.x = MAIN_WELL + 2.0
 
+prow.add(4.0, 0.5, 2, "sns", "sns", "vdd", "vdd")
+prow.add(4.0, 0.5, 2, "ref", "ref", "vdd", "vdd")
+prow.add(4.0, 0.5, 2, "cmc", "ref", "vdd", "vdd")
 prow.add(48.0, 0.5, 24, "tail2", "ibn", "vdd", "vdd")
 prow.add(16.0, 0.5, 8, "ibn", "ibn", "vdd", "vdd")
 prow.add(16.0, 0.5, 8, "nbias", "ibn", "vdd", "vdd")
@@ -271,9 +292,6 @@ prow.add(60.0, 0.3, 12, "o1p", "mid1", "vdd", "vdd")
 prow.add(60.0, 0.3, 12, "o1n", "mid1", "vdd", "vdd")
 prow.add(90.0, 0.3, 18, "outp", "o1n", "vdd", "vdd")
 prow.add(90.0, 0.3, 18, "outn", "o1p", "vdd", "vdd")
-prow.add(4.0, 0.5, 2, "sns", "sns", "vdd", "vdd")
-prow.add(4.0, 0.5, 2, "ref", "ref", "vdd", "vdd")
-prow.add(4.0, 0.5, 2, "cmc", "ref", "vdd", "vdd")
 prow.add(1.0, 0.13, 1, "pdb", "pd", "vdd", "vdd")
 prow.add(1.0, 0.13, 1, "ibn", "pdb", "vdd", "vdd")
 prow.add(1.0, 0.13, 1, "o1p", "pdb", "vdd", "vdd")
@@ -340,10 +358,10 @@ CC_X, CC_Y, CC_SIDE = -48.0, CHANNEL_BOTTOM + 8.0, 19.1
 top.insert(pya.DCellInstArray(pcell("cmim", w=f"{CC_SIDE}u", l=f"{CC_SIDE}u").cell_index(), pya.DTrans(CC_X, CC_Y)))
 rect("m5", CC_X + CC_SIDE + 0.6, min(CC_Y - 0.6, track("o2n") - 0.3), CC_X + CC_SIDE + 1.6,
      max(CC_Y + CC_SIDE + 0.6, track("o2n") + 0.3))
-via("v4", CC_X + CC_SIDE + 1.1, track("o2n"))
+land("v4", "o2n", CC_X + CC_SIDE + 1.1)
 rect("tm1", CC_X - 4.5, min(CC_Y + 0.5, track("o2p")), CC_X + 2.0, max(CC_Y + CC_SIDE - 0.5, track("o2p") + 2.0))
 rect("m5", CC_X - 3.4, track("o2p") - 0.3, CC_X - 2.6, track("o2p") + 1.6)
-via("v4", CC_X - 3.0, track("o2p"))
+land("v4", "o2p", CC_X - 3.0)
 via("tv1", CC_X - 3.0, track("o2p") + 1.2)
 
 # ---------------------------------------------------------------------------
@@ -411,14 +429,14 @@ for bank, (column, level) in BANK_PLACES.items():
     for group, x in columns.items():
         low = bottom + 7.0 - 1.6 - 0.9 * GROUPS.index(group)
         rect("m5", x - 0.3, low - 0.3, x + 0.3, track(nets[group]) + 0.3)
-        via("v4", x, track(nets[group]))
+        land("v4", nets[group], x)
 
     # top plate and its strap to the channel
     strap = wiring + 9.0
     rect("tm1", strap, bottom, left + ARRAY_W, bottom + ARRAY_H)
     rect("tm1", strap, bottom + ARRAY_H - 2.0, strap + 2.0, track(plus) + 1.8)
     rect("m5", strap + 0.7, track(plus) - 0.3, strap + 1.3, track(plus) + 1.3)
-    via("v4", strap + 1.0, track(plus))
+    land("v4", plus, strap + 1.0)
     via("tv1", strap + 1.0, track(plus) + 1.0)
 
 # ---------------------------------------------------------------------------
@@ -426,8 +444,14 @@ for bank, (column, level) in BANK_PLACES.items():
 # ---------------------------------------------------------------------------
 CHANNEL_LEFT = CC_X - 8.0
 CHANNEL_RIGHT = max(nrow.x, prow.x) + 2.0
-for net in TRACKS:
-    rect("m4", CHANNEL_LEFT, track(net) - 0.2, CHANNEL_RIGHT, track(net) + 0.2)
+for net, places in spans.items():
+    start = CHANNEL_LEFT if net in PORTS else min(places) - 0.5
+    rect("m4", start, track(net) - 0.2, max(places) + 0.5, track(net) + 0.2)
+shields = [CHANNEL_BOTTOM + 0.8 + number * PITCH for number, net in enumerate(TRACKS) if net == SHIELD]
+for level in shields:
+    rect("m4", CHANNEL_LEFT, level - 0.2, CHANNEL_RIGHT, level + 0.2)
+    via("v3", CHANNEL_LEFT + 2.0, level)
+rect("m3", CHANNEL_LEFT + 1.8, shields[0] - 0.2, CHANNEL_LEFT + 2.2, shields[-1] + 0.2)
 for net in PORTS:
     rect("m4pin", CHANNEL_LEFT, track(net) - 0.2, CHANNEL_LEFT + 1.0, track(net) + 0.2)
     for layer in ("m4pin", "m4text"):
