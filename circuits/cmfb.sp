@@ -8,6 +8,11 @@
 xrsp   outp   sense  vss    rppd  w=0.5u  l=38u                      $ 20 kohm, negligible beside the load
 xrsn   outn   sense  vss    rppd  w=0.5u  l=38u
 
+* The capacitors make the divider flat up to the loop's crossover, where
+* the sense node's own capacitance against 10 kohm would lag it.
+xcsp   outp   sense  cap_cmim  w=16.3u  l=16.3u                      $ 0.4 pF
+xcsn   outn   sense  cap_cmim  w=16.3u  l=16.3u
+
 * error pair
 xmt    tail   nbias  vss    vss  sg13_lv_nmos  w=16u   l=0.5u   ng=8    $ 40 uA
 xms    sns    sense  tail   vss  sg13_lv_nmos  w=40u   l=0.2u   ng=8

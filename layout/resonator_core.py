@@ -352,17 +352,26 @@ for number, (first, second, length) in enumerate(RESISTORS):
     jumper("m5", second, x + 1.3, y + length + 0.28)
 
 # ---------------------------------------------------------------------------
-# Second-stage capacitor over the channel
+# Compensation and CMFB capacitors over the channel
 # ---------------------------------------------------------------------------
-CC_X, CC_Y, CC_SIDE = -48.0, CHANNEL_BOTTOM + 8.0, 19.1
-top.insert(pya.DCellInstArray(pcell("cmim", w=f"{CC_SIDE}u", l=f"{CC_SIDE}u").cell_index(), pya.DTrans(CC_X, CC_Y)))
-rect("m5", CC_X + CC_SIDE + 0.6, min(CC_Y - 0.6, track("o2n") - 0.3), CC_X + CC_SIDE + 1.6,
-     max(CC_Y + CC_SIDE + 0.6, track("o2n") + 0.3))
-land("v4", "o2n", CC_X + CC_SIDE + 1.1)
-rect("tm1", CC_X - 4.5, min(CC_Y + 0.5, track("o2p")), CC_X + 2.0, max(CC_Y + CC_SIDE - 0.5, track("o2p") + 2.0))
-rect("m5", CC_X - 3.4, track("o2p") - 0.3, CC_X - 2.6, track("o2p") + 1.6)
-land("v4", "o2p", CC_X - 3.0)
-via("tv1", CC_X - 3.0, track("o2p") + 1.2)
+# The bottom plate reaches its track through a Metal5 tab on the right, the
+# top plate through TopMetal1 and a Metal5 island on the left.
+
+
+def mim(x, y, side, plus, minus):
+    top.insert(pya.DCellInstArray(pcell("cmim", w=f"{side}u", l=f"{side}u").cell_index(), pya.DTrans(x, y)))
+    rect("m5", x + side + 0.6, min(y - 0.6, track(minus) - 0.3), x + side + 1.6, max(y + side + 0.6, track(minus) + 0.3))
+    land("v4", minus, x + side + 1.1)
+    rect("tm1", x - 4.5, min(y + 0.5, track(plus)), x + 2.0, max(y + side - 0.5, track(plus) + 2.0))
+    rect("m5", x - 3.4, track(plus) - 0.3, x - 2.6, track(plus) + 1.6)
+    land("v4", plus, x - 3.0)
+    via("tv1", x - 3.0, track(plus) + 1.2)
+
+
+CC_X = -48.0
+mim(CC_X, CHANNEL_BOTTOM + 8.0, 19.1, "o2p", "o2n")
+mim(CC_X - 26.0, CHANNEL_BOTTOM + 8.0, 16.3, "outp", "sense")
+mim(CC_X - 50.0, CHANNEL_BOTTOM + 8.0, 16.3, "outn", "sense")
 
 # ---------------------------------------------------------------------------
 # Capacitor banks below the NMOS row
@@ -442,7 +451,7 @@ for bank, (column, level) in BANK_PLACES.items():
 # ---------------------------------------------------------------------------
 # Tracks and ports
 # ---------------------------------------------------------------------------
-CHANNEL_LEFT = CC_X - 8.0
+CHANNEL_LEFT = CC_X - 58.0
 CHANNEL_RIGHT = max(nrow.x, prow.x) + 2.0
 for net, places in spans.items():
     start = CHANNEL_LEFT if net in PORTS else min(places) - 0.5
