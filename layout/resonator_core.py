@@ -14,7 +14,7 @@ OUT = os.environ.get("LAYOUT_OUT", "build/gds/resonator_core.gds")
 # Layers
 # ---------------------------------------------------------------------------
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
     "m4pin": (50, 2), "m4text": (50, 25),
@@ -210,7 +210,7 @@ class Row:
 # ---------------------------------------------------------------------------
 # Floor plan
 # ---------------------------------------------------------------------------
-UNIT = 14.79                     # LSB unit side, as circuits/cap_bank.sp rounds it for 1.1 x 0.30 pF
+UNIT = 14.79                     # LSB unit side for 1.1 x 0.30 pF, as the bank's schematic rounds it
 UNIT_PITCH_X = 17.0
 UNIT_PITCH_Y = 22.5
 GRID = 11
@@ -332,6 +332,10 @@ def rail(cell, y, start, end, net, x, layer):
 rail(ptap, NRAIL, ROW_START - 6.0, nrow.x, "vss", ROW_START - 4.0, "m3")
 rail(ntap, PRAIL, ISLAND_START - 1.2, ISLAND_END, "tail2", ISLAND_START - 0.8, "m5")
 rail(ntap, PRAIL, MAIN_WELL + 0.8, prow.x, "vdd", MAIN_WELL + 1.4, "m5")
+for kind, bulk, left, right, finger in devices:
+    inside = ISLAND_START <= left and right <= ISLAND_END
+    if bulk != {"n": "vss", "p": "tail2" if inside else "vdd"}[kind]:
+        raise RuntimeError(f"{kind}MOS at x={left:.2f} with bulk {bulk} is not in a well or substrate of that net")
 rect("nwell", ISLAND_START - 1.6, CHANNEL_TOP + GAP - 0.6, ISLAND_END, PRAIL + 1.0)
 rect("nwell", MAIN_WELL + 0.4, CHANNEL_TOP + GAP - 0.6, prow.x, PRAIL + 1.0)
 
