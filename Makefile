@@ -9,7 +9,7 @@ ROWS    := tune gain stage noise wakeup powerdown stability oscillation
 BLOCKS  := clock comparator ladder dac_element dac_delay lattice prefilter resonator_ac
 CROSSED := comparator ladder dac_element dac_delay clock lattice prefilter stability tune powerdown
 
-.PHONY: all typical blocks test check method-check crossed clean
+.PHONY: all typical blocks layout layout-plot test check method-check crossed clean
 
 # stage at typical, results table
 all: typical
@@ -24,13 +24,23 @@ blocks:
 	mkdir -p build
 	signoff sim $(CONFIG) $(BLOCKS) --corner typical -j 4 | tee build/blocks.log
 
+# drawn resonator core, GDS and plot
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/resonator_core.py
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py
+
 # measurement code
 test:
 	$(PYTHON) -m pytest -q tests
 
 # whole check, as CI runs it: every configuration in signoff/
 # A stiff retry doubles a run's CPU time, so every one that fired is listed.
-check: test
+check: test layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config; \
 	    grep -rhs "^stiff retry" build/signoff/$$(basename $$config .toml) || echo "no stiff retry in $$config"; \
