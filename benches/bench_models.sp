@@ -125,20 +125,20 @@ xload    outp outn clkn code0 code1 code2 code3 code4 vrefb vbench vss  next_sta
 .ic v(xdut.xclock.xcf2.ma)=0 v(xdut.xclock.xcf2.sa)={vdd}
 .ic v(xdut.xclock.xrs1.ma)={vdd} v(xdut.xclock.xrs1.sa)=0 v(xdut.xclock.xrs2.ma)={vdd} v(xdut.xclock.xrs2.sa)=0
 .ic v(xdut.xclock.xrs3.ma)={vdd} v(xdut.xclock.xrs3.sa)=0
-.nodeset v(xload.xflash.q0)={vdd} v(xload.xflash.qb0)=0
-.nodeset v(xload.xflash.q1)={vdd} v(xload.xflash.qb1)=0
-.nodeset v(xload.xflash.q2)={vdd} v(xload.xflash.qb2)=0
-.nodeset v(xload.xflash.q3)={vdd} v(xload.xflash.qb3)=0
-.nodeset v(xload.xflash.q4)=0 v(xload.xflash.qb4)={vdd}
-.nodeset v(xload.xflash.q5)=0 v(xload.xflash.qb5)={vdd}
-.nodeset v(xload.xflash.q6)=0 v(xload.xflash.qb6)={vdd}
-.nodeset v(xload.xflash.q7)=0 v(xload.xflash.qb7)={vdd}
-.ic v(xload.xflash.q0)={vdd} v(xload.xflash.qb0)=0
-.ic v(xload.xflash.q1)={vdd} v(xload.xflash.qb1)=0
-.ic v(xload.xflash.q2)={vdd} v(xload.xflash.qb2)=0
-.ic v(xload.xflash.q3)={vdd} v(xload.xflash.qb3)=0
-.ic v(xload.xflash.q4)=0 v(xload.xflash.qb4)={vdd}
-.ic v(xload.xflash.q5)=0 v(xload.xflash.qb5)={vdd}
-.ic v(xload.xflash.q6)=0 v(xload.xflash.qb6)={vdd}
-.ic v(xload.xflash.q7)=0 v(xload.xflash.qb7)={vdd}
+.nodeset v(xload.q0)={vdd} v(xload.xflash.qb0)=0
+.nodeset v(xload.q1)={vdd} v(xload.xflash.qb1)=0
+.nodeset v(xload.q2)={vdd} v(xload.xflash.qb2)=0
+.nodeset v(xload.q3)={vdd} v(xload.xflash.qb3)=0
+.nodeset v(xload.q4)=0 v(xload.xflash.qb4)={vdd}
+.nodeset v(xload.q5)=0 v(xload.xflash.qb5)={vdd}
+.nodeset v(xload.q6)=0 v(xload.xflash.qb6)={vdd}
+.nodeset v(xload.q7)=0 v(xload.xflash.qb7)={vdd}
+.ic v(xload.q0)={vdd} v(xload.xflash.qb0)=0
+.ic v(xload.q1)={vdd} v(xload.xflash.qb1)=0
+.ic v(xload.q2)={vdd} v(xload.xflash.qb2)=0
+.ic v(xload.q3)={vdd} v(xload.xflash.qb3)=0
+.ic v(xload.q4)=0 v(xload.xflash.qb4)={vdd}
+.ic v(xload.q5)=0 v(xload.xflash.qb5)={vdd}
+.ic v(xload.q6)=0 v(xload.xflash.qb6)={vdd}
+.ic v(xload.q7)=0 v(xload.xflash.qb7)={vdd}
 .ends stage_bench
