@@ -1,6 +1,6 @@
-Comparator offset, decision time and kickback
+Comparator offset, decision time, kickback and aperture
 * ============================================================================
-* comparator.sp   offset, decision time and kickback of one comparator
+* comparator.sp   offset, decision time, kickback and aperture
 * ============================================================================
 .include kit_typical.inc
 .include ../circuits/comparator.sp
@@ -105,6 +105,11 @@ repeat 11
   else
     set late = $trial
   end
+end
+let first = $early
+let last = $late
+if first < -1.49e-9 | last > 1.49e-9
+  echo "Error: the aperture search found no flip within 1.5 ns of the edge"
 end
 let half = supply/2
 meas tran tclk when v(clk)=$&half rise=3

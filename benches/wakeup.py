@@ -14,7 +14,7 @@ TONE_HZ = 10e6
 TONE_PEAK = 0.02
 OVERDRIVE = 1.2
 ENTER = 100e-9
-HELD = 300e-9
+HELD = 700e-9
 AFTER = 900e-9
 PHASES = (0.1, 0.45, 0.75)
 TOLERANCE = 0.01
@@ -40,6 +40,9 @@ def hold_sources(body, level):
 
 
 def run(code, phase, amplitude, hold, place):
+    # The resonator's capacitors keep a few mV of differential charge for some
+    # hundreds of ns after pd rises, so pd is held long enough for the quiet
+    # check to see the powered-down stage rather than that tail.
     release = ENTER + HELD + phase * testbench.PERIOD
     stop = release + AFTER
     pd = (f"pwl(0 0 {ENTER:.6g} 0 {ENTER + testbench.EDGE:.6g} {{vdd}} {release:.6g} {{vdd}}"
