@@ -1,6 +1,6 @@
 Hatvane calibration oscillator start-up from the kick alone
 * ============================================================================
-* oscillation.sp   calibration loop start-up at codes 0, 16 and 31
+* oscillation.sp   calibration start-up at codes 0 and 31
 * ============================================================================
 .include kit_typical.inc
 .include bench_models.sp
@@ -31,39 +31,52 @@ vcode4  code4_in 0  {msb*vdd}
 xbench emfp emfn clk_in pd_in cal_in code0_in code1_in code2_in code3_in code4_in
 + inp inn outp outn osc d0 d1 d2 d3 d4 d5 d6 d7 ibias_source ibias vdd vref vbench vrefb 0 stage_bench
 
+* Measurement probe only: it drives a node of its own, which the stop
+* condition needs because that condition cannot take an expression.
+bswing  swing   0  v=abs(v(outp)-v(outn))
+
 .options method=gear rshunt=1e12
 
 .control
-save outp outn osc cal_in
+save outp outn osc cal_in swing xbench.xdut.xp xbench.xdut.xn
 let worst = 0
 let count = 0
-foreach code 0 16 31
-  if $code = 16
+
+* Codes 0 and 31 bound the loop gain. Each run stops 450 ns after the output
+* first reaches 90 mV, which leaves room for three osc periods, or at 2.5 us
+* after cal when it never does.
+foreach code 0 31
+  if $code = 31
+    alterparam low = 1
     alterparam msb = 1
     reset
   end
-  if $code = 31
-    alterparam low = 1
-    reset
-  end
-  tran 0.25n 1.4u 0 1n
-  let vout = abs(v(outp) - v(outn))
+  delete all
+  stop when v(swing) > 0.09
+  tran 0.25n 2.59u 0 1n
+  let reached = time[length(time) - 1]
+  let until = reached + 450n
+  delete all
+  stop when time > $&until
+  resume
+
   meas tran tcal when v(cal_in)=0.6 rise=1
-  meas tran t90 when vout=0.09 rise=1
+  meas tran t90 when v(swing)=0.09 rise=1
   meas tran edge1 when v(osc)=0.6 rise=1 td=t90
   meas tran edge2 when v(osc)=0.6 rise=2 td=t90
   meas tran edge3 when v(osc)=0.6 rise=3 td=t90
-  let vd = v(outp) - v(outn)
-  meas tran cross1 when vd=0 rise=2 td=t90
-  meas tran cross2 when vd=0 rise=4 td=t90
+  let xcm = (v(xbench.xdut.xp) + v(xbench.xdut.xn)) / 2
+  let settle = until - 200n
+  meas tran xcm_idle avg xcm from=40n to=90n
+  meas tran xcm_cal avg xcm from=$&settle to=$&until
   let startup = (t90 - tcal) * 1e9
-  let osc_mhz = 2 / (cross2 - cross1) / 1e6
+  let xcm_shift = (xcm_cal - xcm_idle) * 1e3
   let period1 = (edge2 - edge1) * 1e9
   let period2 = (edge3 - edge2) * 1e9
   echo "startup_code$code = $&startup"
   echo "osc_period_code$code = $&period1 $&period2"
-  echo "osc_mhz_code$code = $&osc_mhz"
-  if period1 > 50 & period1 < 150 & period2 > 50 & period2 < 150
+  echo "x_common_mode_shift_mv_code$code = $&xcm_shift"
+  if period1 > 50 & period1 < 150 & period2 > 50 & period2 < 150 & abs(period2 - period1) < 30
     if startup > worst
       let worst = startup
     end
@@ -71,8 +84,10 @@ foreach code 0 16 31
   else
     echo "* code $code: osc edges are not regular"
   end
+  destroy all
 end
-if count = 3
+
+if count = 2
   echo "startup_ns = $&worst"
 end
 .endc
