@@ -76,7 +76,8 @@ foreach code 0 31
   echo "startup_code$code = $&startup"
   echo "osc_period_code$code = $&period1 $&period2"
   echo "x_common_mode_shift_mv_code$code = $&xcm_shift"
-  if period1 > 50 & period1 < 150 & period2 > 50 & period2 < 150 & abs(period2 - period1) < 30
+  * osc steps in whole 25 ns clocks; 180 ns admits 7 MHz with a clock to spare
+  if period1 > 50 & period1 < 180 & period2 > 50 & period2 < 180 & abs(period2 - period1) < 30
     if startup > worst
       let worst = startup
     end
