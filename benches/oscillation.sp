@@ -76,8 +76,9 @@ foreach code 0 31
   echo "startup_code$code = $&startup"
   echo "osc_period_code$code = $&period1 $&period2"
   echo "x_common_mode_shift_mv_code$code = $&xcm_shift"
-  * osc steps in whole 25 ns clocks; 180 ns admits 7 MHz with a clock to spare
-  if period1 > 50 & period1 < 180 & period2 > 50 & period2 < 180 & abs(period2 - period1) < 30
+  * osc steps in whole 25 ns clocks, so a period of two clocks can read a
+  * little under 50 ns; 180 ns admits 7 MHz with a clock to spare
+  if period1 > 40 & period1 < 180 & period2 > 40 & period2 < 180 & abs(period2 - period1) < 30
     if startup > worst
       let worst = startup
     end
