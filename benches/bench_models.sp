@@ -30,7 +30,10 @@ cpin  ibias vss  1p
 * ----------------------------------------------------------------------------
 * Two inverters between an ideal 100 ps edge and the pin, powered from the
 * bench supply so that their current is not the stage's.
+* The inner node carries a wire's capacitance. Bare, it switched in a few
+* picoseconds and once stopped a slow_hot transient on a time step too small.
 .subckt driver in out vbench vss
+cmid mid  vss  10f
 xp1  mid  in   vbench  vbench  sg13_lv_pmos  w=2u  l=0.13u  ng=1
 xn1  mid  in   vss     vss     sg13_lv_nmos  w=1u  l=0.13u  ng=1
 xp2  out  mid  vbench  vbench  sg13_lv_pmos  w=4u  l=0.13u  ng=2

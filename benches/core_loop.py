@@ -99,7 +99,6 @@ def core_loop():
         loop_break.core(circuits),
         probe.resonator(circuits),
         ngspice.without(models, {"stage_bench"}),
-        ".options method=gear rshunt=1e12",
         stimulus[:stimulus.index("\n.control")],
         CONTROL.format(codes=" ".join(str(code) for code in CODES)),
         ".end",

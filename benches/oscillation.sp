@@ -35,8 +35,6 @@ xbench emfp emfn clk_in pd_in cal_in code0_in code1_in code2_in code3_in code4_i
 * condition needs because that condition cannot take an expression.
 bswing  swing   0  v=abs(v(outp)-v(outn))
 
-.options method=gear rshunt=1e12
-
 .control
 save outp outn osc cal_in swing xbench.xdut.xp xbench.xdut.xn
 let worst = 0

@@ -71,7 +71,7 @@ def ratio():
         ngspice.header(),
         loop.opened(ngspice.circuit()),
         models,
-        ".options method=gear rshunt=1e12 gminsteps=0",
+        ".options gminsteps=0",
         testbench.stage(16, clock=False, cal="dc {vdd}"),
         ".control",
         control(vdd),

@@ -23,7 +23,6 @@ def stability():
         probe.core(circuits),
         probe.resonator(circuits),
         ngspice.without(models, {"stage_bench"}),
-        ".options method=gear rshunt=1e12",
         loops,
         ".end",
     ])

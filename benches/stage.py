@@ -14,8 +14,6 @@ from measure import bench, calibrate, ngspice, residue, testbench  # noqa: E402
 SETTLE = 400e-9
 WINDOW = 1.5e-6
 TONE_HZ = 10e6 + 1 / (4 * WINDOW)
-STEP = 0.25e-9
-LONGEST = 1e-9
 
 
 def stage():
@@ -25,7 +23,7 @@ def stage():
     stop = SETTLE + WINDOW
     control = "\n".join([
         "save outp outn inp inn d0 d1 d2 d3 d4 d5 d6 d7 vdd vref ibias vdd#branch vref#branch vibias#branch xbench.clk",
-        f"tran {STEP:.3g} {stop:.6g} 0 {LONGEST:.3g}",
+        testbench.transient(stop),
         "let vout = v(outp)-v(outn)",
         "let vin = v(inp)-v(inn)",
         "let power = -(i(vdd)*v(vdd)) - (i(vref)*v(vref)) + i(vibias)*v(ibias)",

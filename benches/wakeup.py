@@ -19,8 +19,6 @@ AFTER = 900e-9
 PHASES = (0.1, 0.45, 0.75)
 TOLERANCE = 0.01
 QUIET = 0.1
-STEP = 0.25e-9
-LONGEST = 1e-9
 
 
 def hold_sources(body, level):
@@ -51,7 +49,7 @@ def run(code, phase, amplitude, hold, place):
     before = ENTER - 2e-9
     control = "\n".join([
         "save outp outn vdd d0 d1 d2 d3 d4 d5 d6 d7",
-        f"tran {STEP:.3g} {stop:.6g} 0 {LONGEST:.3g}",
+        testbench.transient(stop),
         *[f"meas tran held{bit} find v(d{bit}) at={before:.6g}" for bit in range(8)],
         f"meas tran supply find v(vdd) at={before:.6g}",
         "let vout = v(outp)-v(outn)",

@@ -8,6 +8,13 @@
 
 xcore  vgp vgn ap an outp outn code0 code1 code2 code3 code4 vcm ibn pd vdd vss  resonator_core
 
+* Wire loads of the core's nets, estimate. The drawn core has none of its own;
+* the schematic stage keeps these until the stage simulates the extracted core.
+xwvp   vgp   vss  cparasitic  c=30f
+xwvn   vgn   vss  cparasitic  c=30f
+xwop   outp  vss  cparasitic  c=60f
+xwon   outn  vss  cparasitic  c=60f
+
 * ---------------------------------------------------------------------------
 * biquad resistors
 * ---------------------------------------------------------------------------

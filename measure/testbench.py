@@ -14,7 +14,8 @@ PERIOD = 25e-9
 EDGE = 100e-12
 FULL_SCALE = 0.4
 
-# transient steps of the whole-stage runs
+# Transient steps of the whole-stage runs. The 2.5 ns largest step was checked
+# against a 1 ns gear reference at every corner (make method-check).
 STEP = 0.25e-9
 LONGEST = 2.5e-9
 
