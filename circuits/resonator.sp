@@ -46,7 +46,7 @@ xtgip  ibn    cal_ab  rgi    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 xhdi   rgi    cal_a   vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * tail bias
-xmbp   nb     rgi     vdd    vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=2    $ 20 uA
+xmbp   nb     rgi     vdd    vdd  sg13_lv_pmos  w=16u   l=0.5u   ng=8    $ 20 uA, the OTA's PMOS unit
 xmbn   nb     nb      vss    vss  sg13_lv_nmos  w=10u   l=0.5u   ng=10
 xoffa  nb     cal_ab  vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 xoffd  nb     pd      vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
