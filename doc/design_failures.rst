@@ -245,3 +245,109 @@ are from schematic simulations at the typical corner unless stated.
        so X is no voltage source for the biquad.
      - Not fixed. The search keeps the stage's peak, and the tune testbench
        prints both peaks and their ratio.
+
+6. Calibration transconductor
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Injected into X alone, the loop lagged 53 degrees at the peak (0.80
+       of it); behind R1 at node A alone, 32 degrees (0.87)
+     - The X pole and the OTA's delay sit inside the loop.
+     - Node A is fed and 7/85 of the current is taken back out of the
+       virtual ground, both scaling with the bank.
+   * - X's common mode moved by up to 11.6 mV in calibration at slow_cold
+     - The DC returns copied ibn, while the tail sits at a lower drain
+       voltage than its diode.
+     - A replica tail and pair device at vcm set every return (at most
+       2.1 mV now).
+   * - The settled oscillation runs 1.5% below the loop's zero-phase
+       crossing at typical
+     - The hard-limited pair's harmonics, at a Q of 2.
+     - Open.
+   * - The start-up testbench rejected a two-clock osc period at fast_hot
+     - osc moves in whole clocks, so a 20 MHz period can read 49.9 ns.
+     - Period bounds of 40 to 180 ns.
+   * - An operating point of the whole stage took about 60 s
+     - gmin stepping failed before source stepping found it.
+     - gminsteps=0 in the ratio testbench (about 7 s).
+   * - The loop gain fell to 0.82 after the OTA's bias units were widened
+     - The transconductor's bias PMOS still had the old 4 um unit, so it
+       mirrored a quarter of ibn.
+     - The bias PMOS follows the OTA's 16 um unit (loop gain 2.2 to 2.3 at
+       typical).
+
+7. Flash and DAC reset
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Decision time grew from 1.07 to 1.24 ns with the reset
+     - NOR2 reset gates loaded the latch nodes.
+     - The reset moved into a NAND3 SR latch (1.12 ns).
+   * - DAC delay grew from 0.369 to 0.578 ns with break-before-make
+     - The make waits for the slow break of the 24 um PMOS switch.
+     - Stronger switch drivers and reordered gate inputs (0.470 ns).
+   * - The wake-up was void at typical, with 15.9% of the steady amplitude
+       left at the release after 300 ns of power-down
+     - The resonator's capacitors keep 6 to 8 mV of differential charge,
+       which decays over a few hundred nanoseconds.
+     - pd is held 700 ns in the testbench (8.9% left). Discharging the
+       resonator in power-down would shorten the run.
+   * - A .nodeset error on the next-stage load
+     - Its flash outputs are named in the flash's parent.
+     - Nodesets name xload.q0 and its siblings.
+
+8. Drawn resonator core
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The second-stage tail in triode at every corner
+     - o1 sits one load gate-source voltage below vdd.
+     - Second pair in its own well tied to its source, 60 uA tail, PMOS
+       bias unit four times wider.
+   * - A 60 um second pair cut the fast_cold margin to 41.9 degrees
+     - Its gm rose once the tail carried its full current.
+     - 32 um with the well tie.
+   * - The CMFB tail had 0.1 mV of saturation margin at slow_cold
+     - A narrow error pair.
+     - A pair four times wider and an NMOS unit twice as wide.
+   * - Unit capacitors added 0.5 to 1.3% of side-wall capacitance
+     - The lumped bank had one perimeter per bit.
+     - The unit side is set from the lumped bank at code 15.5.
+   * - The extracted common-mode loop peaked at 10 MHz
+     - Unshielded tracks beside one half of each differential pair turned
+       differential signal into common mode.
+     - vss shields, mirrored track order, tracks cut to their span.
+   * - The extracted common-mode margin fell to 0.4 degrees
+     - 80 kohm at mid2 and 270 um of track made a 47 MHz pole.
+     - Loads and CMFB placed beside their resistors.
+   * - The extracted common-mode margin was 27 degrees at fast_cold
+     - The sense node's capacitance against 10 kohm.
+     - 0.4 pF across each sense resistor.
+   * - The extracted loop testbench took over 15 minutes
+     - Every finger was a device of its own.
+     - Identical parallel fingers are merged into one device with m, which
+       is exact for a capacitance-only extraction (2 to 3 minutes).
+   * - DRC found off-grid shapes
+     - Finger widths such as 48.4/9 um.
+     - Fingers rounded to 10 nm, within LVS's 1%.
+   * - LVS found 14 units in bit 4
+     - Two dummy pairs in one array.
+     - One dummy pair and a unit count check in the script.

@@ -6,7 +6,8 @@ Design review
 =============
 
 The plan was reviewed by reading and calculation against the specification,
-in two rounds, before any circuit was simulated. Each finding below is given
+in two rounds, before any circuit was simulated, and the first cut of the
+whole stage was reviewed again with short runs of single testbenches. Each finding below is given
 with its failing case, its severity, the fix taken and the test or run that
 covers it. A test that belongs to a part not built yet names that part, and
 its case stands in signoff/pending.
@@ -117,7 +118,9 @@ its case stands in signoff/pending.
      - A 1.5 us stage run sweeps only 54 of the 90 degrees of sampling
        phase.
      - medium
-     - The stage run records 2.5 us after settling.
+     - The stage tone sits at 10 MHz plus a quarter of the inverse of the
+       1.5 us window (10.167 MHz), so the sampling phase walks the whole 90
+       degrees within the window.
      - stage.peak_output_pct.
    * - 12
      - After a power-down during calibration both feedback switches close
@@ -125,8 +128,8 @@ its case stands in signoff/pending.
      - high
      - The calibration flops clear in power-down, so cal_b rises at least a
        clock after cal_a on every wake-up.
-     - clock testbench: stagger 37.8 ns after a wake-up at typical. The
-       logic's own sequence belongs to the calibration logic.
+     - clock testbench, which prints the stagger after cal and after each
+       wake-up. The logic's own sequence belongs to the calibration logic.
    * - 13
      - An input tone during calibration can pull the oscillator and spoil
        the held code.
@@ -142,3 +145,139 @@ its case stands in signoff/pending.
        designed against the real next-stage load.
      - stability testbench with the next stage's input network;
        stage.power_mw.
+
+3. Review of the first cut
+--------------------------
+
+The figures below are schematic simulations. Where a finding is still open,
+its case stands in signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The series RC feedback led by 56 to 68 degrees and clipped the OTA,
+       so the oscillation ran at 0.946 to 1.114 times the peak.
+     - high
+     - A current-limited transconductor feeds node A from the far output
+       and takes 7/85 of its current back out of the virtual ground, which
+       puts the loop's zero-phase point on the peak of |v(out)/v(X)| at
+       every code. The settled oscillation still runs 1.5% below that point
+       (open: oscillation_ratio_settled).
+     - Rows oscillation_ratio (0.995 to 1.005) and oscillation_loop_gain
+       (at least 1.5) at codes 0, 16 and 31, every corner.
+   * - 16
+     - The loop gain fell with the code, so code 31 never started at
+       slow_cold within 1.31 us.
+     - high
+     - The transconductor's loop gain is about 2 at every code; the
+       start-up window is 2.5 us after cal, stopping 450 ns after 90 mV.
+     - oscillation.startup_ns at codes 0 and 31, every corner.
+   * - 17
+     - The DAC kept its last code through power-down.
+     - high
+     - The comparators' SR latches and the DAC latches are forced to the
+       mid-scale code in power-down; the DAC switches break before make.
+     - wakeup.settle_ns, entered from a full-scale input with the DAC at
+       code 8.
+   * - 18
+     - peak_error cannot fail on the interim search.
+     - high
+     - Stated in the pending key peak_error_model_search; the ratio rows
+       check what the calibration counts.
+     - oscillation_ratio; peak_error on the model's code when the model
+       exists.
+   * - 19
+     - The loop-gain formula overstated the differential margin.
+     - medium
+     - The exact two-injection formula (53.7 degrees at fast_cold, code
+       31, before the OTA change below).
+     - stability testbench; core_loop on the extracted core.
+   * - 20
+     - The OTA's second-stage tail was out of saturation at slow_cold.
+     - medium
+     - Second pair in its own well, 60 uA tail, wider bias units and a
+       wider CMFB pair; the worst margin is 49 mV at slow_cold.
+     - ota_margin testbench at every corner (by hand).
+   * - 21
+     - The lattice was centred on the clock edge, not on the sampling
+       instant.
+     - medium
+     - The comparator testbench prints the aperture (0.03 to 0.54 ns over
+       the corners). The lattice is not re-centred yet.
+     - Open: lattice_centring.
+   * - 22
+     - The wake-up measure passed a stage that never powered down.
+     - medium
+     - The figure is void unless the output before the release is below
+       10% of the steady-state amplitude.
+     - tests/test_settling.py; wakeup testbench.
+   * - 23
+     - The stage testbench did not judge its own stimulus.
+     - medium
+     - It fails unless the input reaches full scale, all nine levels are
+       seen and no clear decision is wrong.
+     - tests/test_residue.py; stage testbench.
+   * - 24
+     - The whole check cost 370 CPU-minutes.
+     - high
+     - Options in one place, a 2.5 ns largest step checked against gear at
+       every corner, a shorter settling run before each search, start-up
+       runs that stop once their figure is in. KLU and the trapezoidal
+       method failed at slow_cold and fast_cold. The check is still over
+       its budget.
+     - CPU time per testbench in the README; open: ci_cpu_budget.
+   * - 25
+     - Comparator offset under mismatch was never run.
+     - medium
+     - Testbenches with many separate comparator and DAC element instances
+       in one deck.
+     - comparator_mismatch and dac_mismatch testbenches; open:
+       mismatch_every_corner.
+   * - 26
+     - The next stage's comparators and the reference's impedance were left
+       out of the benches.
+     - medium
+     - vref through 10 ohm with 100 pF at the pin; the next-stage load is
+       a flash of eight clocked comparators on its own ladder.
+     - stage and wakeup testbenches.
+   * - 27
+     - The stiff retry was silent and doubled a run.
+     - low
+     - The retry is printed on stderr and listed after each signoff run,
+       and the bench driver's inner node carries 10 fF.
+     - make check output.
+   * - 28
+     - A degenerated 100 uA transconductor could not start the loop.
+     - high
+     - 170 uA tail, no degeneration, loop gain 2.0 to 2.3.
+     - oscillation_loop_gain.
+   * - 29
+     - A fixed lead cannot follow the bank code.
+     - high
+     - No lead: both injection paths scale with the bank.
+     - oscillation_ratio at codes 0, 16 and 31.
+   * - 30
+     - The first DAC edge after wake-up could latch an old flash code.
+     - high
+     - The flash's output latches are forced to mid-scale in power-down.
+     - wakeup testbench, released with the clock high and low.
+   * - 31
+     - A growing oscillation runs low.
+     - medium
+     - The ratio is taken from the loop's zero-phase crossing, but a
+       settled transient at typical disagrees with it by 1.5%.
+     - Open: oscillation_ratio_settled.
+   * - 32
+     - The stage's peak and the resonator's peak differ.
+     - medium
+     - Measured at 10.3%, not 1.25%, because X is fed from about 320 ohm
+       against R1 of 221 ohm. A search on |v(out)/v(X)| moves the typical
+       code from 13 to 20, where the stage gain is 1.849. Not fixed.
+     - tune testbench prints both peaks; open: biquad_peak_definition.

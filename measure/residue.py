@@ -7,7 +7,9 @@ from .spectrum import ReadingError, read_table
 
 SIGNALS = ("vout", "vin", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "clk")
 THRESHOLDS = numpy.arange(-0.35, 0.351, 0.1)
-GUARD = 0.01
+# A comparator may sit up to three sigma of its 6 mV offset target away from
+# its threshold, so a decision counts as wrong only beyond that.
+GUARD = 3 * 0.006
 # The clock pin's edge leads the comparators' sampling instant by the clock
 # buffer and the latch's own aperture; a decision counts as wrong only where
 # the input is clear of every threshold over that much time.
