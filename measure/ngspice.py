@@ -136,8 +136,11 @@ def run(name, body, place=None, minutes=30):
         if "Timestep too small" not in str(error) or STIFF in body:
             raise
     RETRIES.append(name)
-    print(f"stiff retry: {name} stopped on a time step too small and runs again at reltol 1e-4",
-          file=sys.stderr, flush=True)
+    first = pathlib.Path(place or folder()) / f"{name}.log"
+    if first.exists():
+        first.replace(first.with_name(f"{name}_stiff.log"))
+    print(f"stiff retry: {name} stopped on a time step too small and runs again at reltol 1e-4 "
+          f"(first log kept as {name}_stiff.log)", file=sys.stderr, flush=True)
     return _run(name, body.replace("\n.control\n", f"\n{STIFF}\n.control\n", 1), place, minutes)
 
 

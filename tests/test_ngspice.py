@@ -12,7 +12,7 @@ def test_without_drops_named_and_repeated_subcircuits():
     assert "r1" in kept and "r2" not in kept and "r3" not in kept
 
 
-def test_retry_at_tighter_tolerance_only_on_a_time_step_failure(monkeypatch):
+def test_retry_at_tighter_tolerance_only_on_a_time_step_failure(monkeypatch, tmp_path):
     bodies = []
 
     def fake(name, body, place, minutes):
@@ -22,7 +22,7 @@ def test_retry_at_tighter_tolerance_only_on_a_time_step_failure(monkeypatch):
         return {"settled": [1.0]}, ""
 
     monkeypatch.setattr(ngspice, "_run", fake)
-    values, _ = ngspice.run("x", "t\n.control\ntran 1n 10n\n.endc\n")
+    values, _ = ngspice.run("x", "t\n.control\ntran 1n 10n\n.endc\n", place=tmp_path)
     assert values == {"settled": [1.0]}
     assert ngspice.STIFF in bodies[1] and ngspice.STIFF not in bodies[0]
 
@@ -40,7 +40,7 @@ def test_other_failures_are_not_retried(monkeypatch):
     assert len(calls) == 1
 
 
-def test_retry_is_announced_and_counted(monkeypatch, capsys):
+def test_retry_is_announced_and_counted(monkeypatch, capsys, tmp_path):
     calls = []
 
     def fake(name, body, place, minutes):
@@ -51,9 +51,11 @@ def test_retry_is_announced_and_counted(monkeypatch, capsys):
 
     monkeypatch.setattr(ngspice, "_run", fake)
     monkeypatch.setattr(ngspice, "RETRIES", [])
-    ngspice.run("slow_deck", "t\n.control\n.endc\n")
+    (tmp_path / "slow_deck.log").write_text("first attempt")
+    ngspice.run("slow_deck", "t\n.control\n.endc\n", place=tmp_path)
     assert ngspice.RETRIES == ["slow_deck"]
     assert "stiff retry: slow_deck" in capsys.readouterr().err
+    assert (tmp_path / "slow_deck_stiff.log").read_text() == "first attempt"
 
 
 def test_options_come_from_the_signoff_configuration(monkeypatch, tmp_path):
