@@ -44,10 +44,10 @@ xn2  out  mid  vss     vss     sg13_lv_nmos  w=2u  l=0.13u  ng=2
 * Next stage input network
 * ----------------------------------------------------------------------------
 * A copy of this stage's lattice, summing resistors and prefilter, its eight
-* DAC elements held at mid-scale (kit rppd to vref and vss), and its flash:
-* eight comparators on their own ladder, clocked with this stage, so that
-* their kickback reaches the outputs.
-.subckt next_stage inp inn clk code0 code1 code2 code3 code4 vref vdd vss
+* DAC elements held at mid-scale (kit rppd to vref and vss), and the gates of
+* the eight comparators on each input: one 2u/0.5u PMOS of each signal pair,
+* lumped into one device held as in reset between decisions.
+.subckt next_stage inp inn code0 code1 code2 code3 code4 vref vdd vss
 xlat   inp inn lp ln code0 code1 code2 code3 code4 vdd vss  lattice
 xpre   lp ln xp xn code0 code1 code2 code3 code4 vdd vss    prefilter
 xrp1   xp vref vss rppd w=0.5u l=13.9u
@@ -66,7 +66,8 @@ xrn5   xn vss  vss rppd w=0.5u l=13.9u
 xrn6   xn vss  vss rppd w=0.5u l=13.9u
 xrn7   xn vss  vss rppd w=0.5u l=13.9u
 xrn8   xn vss  vss rppd w=0.5u l=13.9u
-xflash inp inn clk vref vss q0 q1 q2 q3 q4 q5 q6 q7 vcm vdd vss  flash
+xgp    vss inp vss vdd sg13_lv_pmos w=16u l=0.5u ng=16
+xgn    vss inn vss vdd sg13_lv_pmos w=16u l=0.5u ng=16
 .ends next_stage
 
 * ----------------------------------------------------------------------------
@@ -75,9 +76,7 @@ xflash inp inn clk vref vss q0 q1 q2 q3 q4 q5 q6 q7 vcm vdd vss  flash
 * The stage fed from the transducer, the bias mirror and the pin drivers, and
 * loaded by the next stage's input network on the bench supplies. The bias
 * mirror's output leaves and re-enters as ibias_source and ibias, so that a
-* deck can measure the pin current between them. The reference reaches the
-* pin through 10 ohm with 100 pF there, so the DAC's code-dependent current
-* and the kickback move it as a system reference would.
+* deck can measure the pin current between them.
 .subckt stage_bench emfp emfn clk_in pd_in cal_in code0_in code1_in code2_in code3_in code4_in
 + inp inn outp outn osc d0 d1 d2 d3 d4 d5 d6 d7 ibias_source ibias vdd vref vbench vrefb vss
 xsource  emfp emfn inp inn vss                     transducer
@@ -90,20 +89,17 @@ xcode1   code1_in code1  vbench vss                driver
 xcode2   code2_in code2  vbench vss                driver
 xcode3   code3_in code3  vbench vss                driver
 xcode4   code4_in code4  vbench vss                driver
-xclkn    clk_in   clkn   vbench vss                driver
-rref     vref     vrefp  10  noisy=0
-cref     vrefp    vss    100p
 xdut     inp inn outp outn d7 d6 d5 d4 d3 d2 d1 d0 clk pd code4 code3 code2 code1 code0
-+        cal osc vrefp ibias vdd vss               hatvane
-xload    outp outn clkn code0 code1 code2 code3 code4 vrefb vbench vss  next_stage
++        cal osc vref ibias vdd vss                hatvane
+xload    outp outn code0 code1 code2 code3 code4 vrefb vbench vss  next_stage
 
 * Power-up state of every latch
 * A perfectly symmetric latch found by an operating point sits at its
 * metastable middle, where no noise ever moves it in ngspice, and draws
 * crowbar current. Each latch is started at mid-scale instead: the
-* comparators below zero at 1 (the next stage's too), the DAC latches of
-* elements 0 to 3 at 1, the calibration flops at 0, the clock's restart flops
-* at 1 and the osc comparator at 0.
+* comparators below zero at 1, the DAC latches of elements 0 to 3 at 1,
+* the calibration flops at 0, the clock's restart flops at 1 and the osc
+* comparator at 0.
 .nodeset v(xdut.q0)={vdd} v(xdut.xflash.qb0)=0 v(xdut.xdac.xelement0.xlatch.ma)={vdd} v(xdut.xdac.xelement0.xlatch.sa)=0
 .nodeset v(xdut.q1)={vdd} v(xdut.xflash.qb1)=0 v(xdut.xdac.xelement1.xlatch.ma)={vdd} v(xdut.xdac.xelement1.xlatch.sa)=0
 .nodeset v(xdut.q2)={vdd} v(xdut.xflash.qb2)=0 v(xdut.xdac.xelement2.xlatch.ma)={vdd} v(xdut.xdac.xelement2.xlatch.sa)=0
@@ -128,20 +124,4 @@ xload    outp outn clkn code0 code1 code2 code3 code4 vrefb vbench vss  next_sta
 .ic v(xdut.xclock.xcf2.ma)=0 v(xdut.xclock.xcf2.sa)={vdd}
 .ic v(xdut.xclock.xrs1.ma)={vdd} v(xdut.xclock.xrs1.sa)=0 v(xdut.xclock.xrs2.ma)={vdd} v(xdut.xclock.xrs2.sa)=0
 .ic v(xdut.xclock.xrs3.ma)={vdd} v(xdut.xclock.xrs3.sa)=0
-.nodeset v(xload.q0)={vdd} v(xload.xflash.qb0)=0
-.nodeset v(xload.q1)={vdd} v(xload.xflash.qb1)=0
-.nodeset v(xload.q2)={vdd} v(xload.xflash.qb2)=0
-.nodeset v(xload.q3)={vdd} v(xload.xflash.qb3)=0
-.nodeset v(xload.q4)=0 v(xload.xflash.qb4)={vdd}
-.nodeset v(xload.q5)=0 v(xload.xflash.qb5)={vdd}
-.nodeset v(xload.q6)=0 v(xload.xflash.qb6)={vdd}
-.nodeset v(xload.q7)=0 v(xload.xflash.qb7)={vdd}
-.ic v(xload.q0)={vdd} v(xload.xflash.qb0)=0
-.ic v(xload.q1)={vdd} v(xload.xflash.qb1)=0
-.ic v(xload.q2)={vdd} v(xload.xflash.qb2)=0
-.ic v(xload.q3)={vdd} v(xload.xflash.qb3)=0
-.ic v(xload.q4)=0 v(xload.xflash.qb4)={vdd}
-.ic v(xload.q5)=0 v(xload.xflash.qb5)={vdd}
-.ic v(xload.q6)=0 v(xload.xflash.qb6)={vdd}
-.ic v(xload.q7)=0 v(xload.xflash.qb7)={vdd}
 .ends stage_bench

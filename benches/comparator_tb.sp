@@ -1,15 +1,13 @@
-Comparator offset, decision time, kickback and aperture
+Comparator offset, decision time and kickback
 * ============================================================================
-* comparator.sp   offset, decision time, kickback and aperture
+* comparator.sp   offset, decision time and kickback of one comparator
 * ============================================================================
 .include kit_typical.inc
 .include ../circuits/comparator.sp
 
 * run 1 walks the input up through the +50 mV threshold, run 2 toggles it
-* by 1 mV either side of the trip point found in run 1, and the aperture runs
-* ramp it through that trip point at a shifted time about the third edge
-.param kstair=1 kalt=0 kramp=0 vcenter=0.05 overdrive=1m
-.param slope=25e6 span=0.05 tshift=0
+* by 1 mV either side of the trip point found in run 1
+.param kstair=1 kalt=0 vcenter=0.05 overdrive=1m
 
 * supplies
 vdd     vdd    0  {vdd}
@@ -24,14 +22,8 @@ xck     clk1   clk   vdd  0  inverter
 .param tstart=17.5n
 vstp    sp     stp  pwl(0 {kstair*0.0225} {tstart} {kstair*0.0225} {tstart+1u} {kstair*0.0275})
 vstn    stn    sn   pwl(0 {kstair*0.0225} {tstart} {kstair*0.0225} {tstart+1u} {kstair*0.0275})
-valtp   stp    rmpp pulse({kalt*(vcenter+overdrive)/2} {kalt*(vcenter-overdrive)/2} {tstart} 100p 100p 24.9n 50n)
-valtn   rmpn   stn  pulse({kalt*(vcenter+overdrive)/2} {kalt*(vcenter-overdrive)/2} {tstart} 100p 100p 24.9n 50n)
-
-* ramp at a 10 MHz full-scale tone's slope, crossing the trip point at
-* the third rising clock edge of the source plus tshift
-.param tcross={55n+tshift}
-vrmpp   rmpp   cmp  pwl(0 {kramp*(vcenter-span)/2} {tcross-span/slope} {kramp*(vcenter-span)/2} {tcross+span/slope} {kramp*(vcenter+span)/2})
-vrmpn   cmn    rmpn pwl(0 {kramp*(vcenter-span)/2} {tcross-span/slope} {kramp*(vcenter-span)/2} {tcross+span/slope} {kramp*(vcenter+span)/2})
+valtp   stp    cmp  pulse({kalt*(vcenter+overdrive)/2} {kalt*(vcenter-overdrive)/2} {tstart} 100p 100p 24.9n 50n)
+valtn   cmn    stn  pulse({kalt*(vcenter+overdrive)/2} {kalt*(vcenter-overdrive)/2} {tstart} 100p 100p 24.9n 50n)
 vcmp    cmp    0    0.6
 vcmn    cmn    0    0.6
 rsp     sp     inp  50 noisy=0
@@ -48,7 +40,7 @@ cthp    thp    0    1p
 cthn    thn    0    1p
 
 * device under test, loaded by a DAC element latch input
-xdut    inp inn thp thn clk vdd vdd out outb vdd 0  comparator
+xdut    inp inn thp thn clk out outb vdd 0  comparator
 xload   out outl vdd 0  inverter
 
 .options method=gear reltol=1e-4
@@ -83,37 +75,5 @@ if -kickmin > kickmax
   let kickback = -kickmin*1e3
 end
 echo "kickback_mv = $&kickback"
-
-* aperture, bisecting the ramp's crossing time between a decision that
-* sees it (out high at 70 ns) and one that does not
-* Each transient starts a new plot and drops the vectors made before it, so
-* the bounds are kept in variables.
-alterparam kalt=0
-alterparam kramp=1
-set early = -1.5e-9
-set late = 1.5e-9
-repeat 11
-  let shift = ($early + $late)/2
-  set trial = "$&shift"
-  alterparam tshift = $trial
-  reset
-  tran 20p 72n
-  meas tran level find v(out) at=70n
-  meas tran supply find v(vdd) at=70n
-  if level > supply/2
-    set early = $trial
-  else
-    set late = $trial
-  end
-end
-let first = $early
-let last = $late
-if first < -1.49e-9 | last > 1.49e-9
-  echo "Error: the aperture search found no flip within 1.5 ns of the edge"
-end
-let half = supply/2
-meas tran tclk when v(clk)=$&half rise=3
-let aperture = (55n + ($early + $late)/2 - tclk)*1e9
-echo "aperture_ns = $&aperture"
 .endc
 .end

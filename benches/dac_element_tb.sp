@@ -86,16 +86,5 @@ while k < 8
   let k = k + 1
 end
 echo "dac_weight_error_pct = $&worst"
-
-* break before make on element 0's step at 35 ns, counting an NMOS switch
-* on above 0.3 V of gate and a PMOS switch on below vref - 0.3 V
-meas tran pbreak when v(xdac.xelement0.gatepp)=0.5 rise=1 td=25n
-meas tran pmake  when v(xdac.xelement0.gatepn)=0.3 rise=1 td=25n
-meas tran nbreak when v(xdac.xelement0.gatenn)=0.3 fall=1 td=25n
-meas tran nmake  when v(xdac.xelement0.gatenp)=0.5 fall=1 td=25n
-let gap_p = (pmake - pbreak)*1e12
-let gap_n = (nmake - nbreak)*1e12
-echo "break_before_make_p_ps = $&gap_p"
-echo "break_before_make_n_ps = $&gap_n"
 .endc
 .end

@@ -31,30 +31,6 @@ xmnb  y    b  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 .ends nor2
 
 * ----------------------------------------------------------------------------
-* Three-input NAND
-* ----------------------------------------------------------------------------
-.subckt nand3 a b c y vdd vss
-xmpa  y     a  vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmpb  y     b  vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmpc  y     c  vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmna  y     a  mid1  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ wide for the series stack
-xmnb  mid1  b  mid2  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
-xmnc  mid2  c  vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
-.ends nand3
-
-* ----------------------------------------------------------------------------
-* Three-input NOR
-* ----------------------------------------------------------------------------
-.subckt nor3 a b c y vdd vss
-xmpa  mid1  a  vdd   vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2   $ tripled for the series stack
-xmpb  mid2  b  mid1  vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2
-xmpc  y     c  mid2  vdd  sg13_lv_pmos  w=3u    l=0.13u  ng=2
-xmna  y     a  vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
-xmnb  y     b  vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
-xmnc  y     c  vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
-.ends nor3
-
-* ----------------------------------------------------------------------------
 * Rising-edge master-slave flip-flop
 * ----------------------------------------------------------------------------
 .subckt dff d clk q qb vdd vss
@@ -115,45 +91,3 @@ xsfb_p   sc    clki  sa  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 xq       sa    q     vdd  vss  inverter
 xqb      sb    qb    vdd  vss  inverter
 .ends dff_reset
-
-* ----------------------------------------------------------------------------
-* Rising-edge flip-flop with asynchronous set and clear of the slave
-* ----------------------------------------------------------------------------
-* set and clear act on the slave alone, so they need clk held low, where the
-* slave holds and the master follows d. Never raise both at once.
-.subckt dff_load d clk set clear q qb vdd vss
-
-* local clock phases
-xclkb    clk    clkb    vdd  vss  inverter
-xclki    clkb   clki    vdd  vss  inverter
-xsetb    set    setb    vdd  vss  inverter
-
-* master, transparent while clk is low
-xmin_n   d     clkb  ma  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xmin_p   d     clki  ma  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xmfwd    ma    mb    vdd  vss  inverter
-xmback   mb    mc    vdd  vss  inverter
-xmfb_n   mc    clki  ma  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xmfb_p   mc    clkb  ma  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-
-* slave, transparent while clk is high
-xsin_n   mb    clki  sa  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xsin_p   mb    clkb  sa  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xsback   sb    sc    vdd  vss  inverter
-xsfb_n   sc    clkb  sa  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xsfb_p   sc    clki  sa  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-
-* slave forward gate, sb = not((sa or clear) and not set)
-xsfn_a   sb    sa     sfn  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
-xsfn_c   sb    clear  sfn  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
-xsfn_s   sfn   setb   vss  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
-xsfp_a   sfp   sa     vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
-xsfp_c   sb    clear  sfp  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
-xsfp_s   sb    setb   vdd  vdd  sg13_lv_pmos  w=1u  l=0.13u  ng=1
-
-* outputs, doubled for the switch decode
-xq_p     q     sa    vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
-xq_n     q     sa    vss  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
-xqb_p    qb    sb    vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
-xqb_n    qb    sb    vss  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
-.ends dff_load

@@ -11,16 +11,6 @@ def read(path):
     return table[:, 0], table[:, 1]
 
 
-def steady_state(time, signal, period):
-    """Last whole period of the record, as (time, signal, amplitude)."""
-    last = time >= time[-1] - period
-    reference_time, reference = time[last], signal[last]
-    amplitude = 0.5 * (reference.max() - reference.min())
-    if amplitude <= 0:
-        raise ReadingError("the steady-state waveform is flat")
-    return reference_time, reference, amplitude
-
-
 def settle_time(time, signal, release, period, tolerance):
     """Time from release until the signal stays within tolerance of its steady-state waveform's amplitude.
 
@@ -31,7 +21,11 @@ def settle_time(time, signal, release, period, tolerance):
     time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
     if time[-1] - release < 4 * period:
         raise ReadingError("the record after the release is shorter than four periods")
-    reference_time, reference, amplitude = steady_state(time, signal, period)
+    last = time >= time[-1] - period
+    reference_time, reference = time[last], signal[last]
+    amplitude = 0.5 * (reference.max() - reference.min())
+    if amplitude <= 0:
+        raise ReadingError("the steady-state waveform is flat")
     after = time >= release
     phase = (time[after] - reference_time[0]) % period + reference_time[0]
     error = numpy.abs(signal[after] - numpy.interp(phase, reference_time, reference, period=period))
@@ -42,28 +36,3 @@ def settle_time(time, signal, release, period, tolerance):
     if time[-1] - settled < 3 * period:
         raise ReadingError(f"the signal is still outside {tolerance:.1%} {(time[-1] - settled) * 1e9:.0f} ns before the end")
     return float(settled - release)
-
-
-def peak_before(time, signal, release, span):
-    """Largest magnitude of the signal over span before release."""
-    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
-    if time[0] > release - span:
-        raise ReadingError(f"the record starts {(time[0] - release + span) * 1e9:.1f} ns too late to show the signal before the release")
-    window = (time >= release - span) & (time <= release)
-    return float(numpy.abs(signal[window]).max())
-
-
-def wake_time(time, signal, release, period, tolerance, quiet):
-    """(settling time, peak before release as a share of the steady-state amplitude).
-
-    The figure is void, and a ReadingError says so, unless the signal over
-    the period before the release stays below quiet times the steady-state
-    amplitude, because a stage that never powered down settles at once.
-    """
-    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
-    settled = settle_time(time, signal, release, period, tolerance)
-    share = peak_before(time, signal, release, period) / steady_state(time, signal, period)[2]
-    if share >= quiet:
-        raise ReadingError(f"void: the output before the release reaches {share:.1%} of its steady-state amplitude,"
-                           f" not below {quiet:.0%}, so the stage did not power down")
-    return settled, share
