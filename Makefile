@@ -51,12 +51,13 @@ method-check:
 	mkdir -p build
 	signoff sim $(CONFIG) method_check --corner typical,slow_hot,slow_cold,fast_hot,fast_cold -j 5 | tee build/method_check.log
 
-# shortest testbench of each block at the crossed corners, once, recorded
+# shortest testbench of each block at the crossed corners, once, recorded;
+# a testbench that fails there is recorded and the next set still runs
 crossed:
 	mkdir -p build
-	signoff sim records/crossed.toml $(CROSSED) -j 4 --out build/crossed | tee build/crossed.log
-	signoff sim $(CONFIG) $(CROSSED) --corner fast_hot --at vdd=1.14 -j 4 --out build/crossed_fast_low | tee -a build/crossed.log
-	signoff sim $(CONFIG) $(CROSSED) --corner slow_cold --at vdd=1.26 -j 4 --out build/crossed_slow_high | tee -a build/crossed.log
+	-signoff sim records/crossed.toml $(CROSSED) -j 8 --out build/crossed | tee build/crossed.log
+	-signoff sim $(CONFIG) $(CROSSED) --corner fast_hot --at vdd=1.14 -j 8 --out build/crossed_fast_low | tee -a build/crossed.log
+	-signoff sim $(CONFIG) $(CROSSED) --corner slow_cold --at vdd=1.26 -j 8 --out build/crossed_slow_high | tee -a build/crossed.log
 
 clean:
 	rm -rf build
