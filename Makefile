@@ -28,11 +28,16 @@ blocks:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell loader writes its preprocessed modules under the temporary
+# folder and deletes them again, so each klayout run gets a folder of its own
+# (two copies of the project building at once would otherwise race).
 layout:
-	klayout -zz -r layout/resonator_core.py
+	mkdir -p build/tmp/layout
+	TMPDIR=$(CURDIR)/build/tmp/layout klayout -zz -r layout/resonator_core.py
 
 layout-plot: layout
-	klayout -zz -r layout/plot.py
+	mkdir -p build/tmp/plot
+	TMPDIR=$(CURDIR)/build/tmp/plot klayout -zz -r layout/plot.py
 
 # measurement code
 test:

@@ -237,7 +237,7 @@ are from schematic simulations at the typical corner unless stated.
      - Three clocks take the restart through two DAC latchings, and the rest
        settles with the clock stopped: 44 s under the same load, the same
        state within 1 mV and the same searched code at typical.
-   * - A search on the biquad's own peak, |v(out)/v(X)|, landed on code 20
+   * - A search on the biquad's own peak, ``|v(out)/v(X)|``, landed on code 20
        at typical, where the stage gain at 10 MHz is 1.849, and ran off the
        top of the bank at both fast corners
      - That peak lies 10% above the stage's (11.00 against 9.98 MHz at code
@@ -282,33 +282,7 @@ are from schematic simulations at the typical corner unless stated.
      - The bias PMOS follows the OTA's 16 um unit (loop gain 2.2 to 2.3 at
        typical).
 
-7. Flash and DAC reset
-----------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 35 35
-
-   * - Failure
-     - Cause
-     - Fix
-   * - Decision time grew from 1.07 to 1.24 ns with the reset
-     - NOR2 reset gates loaded the latch nodes.
-     - The reset moved into a NAND3 SR latch (1.12 ns).
-   * - DAC delay grew from 0.369 to 0.578 ns with break-before-make
-     - The make waits for the slow break of the 24 um PMOS switch.
-     - Stronger switch drivers and reordered gate inputs (0.470 ns).
-   * - The wake-up was void at typical, with 15.9% of the steady amplitude
-       left at the release after 300 ns of power-down
-     - The resonator's capacitors keep 6 to 8 mV of differential charge,
-       which decays over a few hundred nanoseconds.
-     - pd is held 700 ns in the testbench (8.9% left). Discharging the
-       resonator in power-down would shorten the run.
-   * - A .nodeset error on the next-stage load
-     - Its flash outputs are named in the flash's parent.
-     - Nodesets name xload.q0 and its siblings.
-
-8. Drawn resonator core
+7. Drawn resonator core
 -----------------------
 
 .. list-table::
@@ -351,3 +325,52 @@ are from schematic simulations at the typical corner unless stated.
    * - LVS found 14 units in bit 4
      - Two dummy pairs in one array.
      - One dummy pair and a unit count check in the script.
+   * - The layout fault's build failed in the whole check with an empty
+       home folder ("PCell nmos not found"), while the other fault's build
+       passed
+     - The kit's PCell loader writes each preprocessed module to the shared
+       temporary folder and deletes it after loading, so two klayout runs
+       started together (the two faults' copies) removed each other's files;
+       three runs at once failed one in three by hand.
+     - Each klayout run of the Makefile gets its own temporary folder under
+       build/tmp (three runs at once: three passes).
+
+8. Flash and DAC reset, taken back out
+--------------------------------------
+
+These failures were met while building the reset of the flash and DAC
+latches, the wake-up from full scale and the clocked next-stage load. That
+work was taken back out of the design, because with it the whole check took
+734 CPU-minutes, and it stays in the history.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Decision time grew from 1.07 to 1.24 ns with the reset
+     - NOR2 reset gates loaded the latch nodes.
+     - The reset moved into a NAND3 SR latch (1.12 ns).
+   * - DAC delay grew from 0.369 to 0.578 ns with break-before-make
+     - The make waits for the slow break of the 24 um PMOS switch.
+     - Stronger switch drivers and reordered gate inputs (0.470 ns).
+   * - The wake-up was void at typical, with 15.9% of the steady amplitude
+       left at the release after 300 ns of power-down
+     - The resonator's capacitors keep 6 to 8 mV of differential charge,
+       which decays over a few hundred nanoseconds.
+     - pd held 700 ns in the testbench (8.9% left), which tripled the
+       testbench's cost. Discharging the resonator in power-down is the
+       better fix.
+   * - A flash decision 32 mV from its threshold counted as wrong in a
+       mismatch sample
+     - The judgement's guard of 10 mV was below the comparators' allowed
+       offset.
+     - The guard is three sigma of the 6 mV offset target.
+   * - The stage, wake-up, start-up and ratio testbenches ran past their
+       time limits in the whole check
+     - The clocked next-stage flash added 43% to every whole-stage
+       transient, and the wake-up runs grew from 1.1 to 1.7 us.
+     - Taken back out. A cheaper load with the same kickback, and a
+       resonator that discharges in power-down, must come first.

@@ -7,9 +7,9 @@ Design review
 
 The plan was reviewed by reading and calculation against the specification,
 in two rounds, before any circuit was simulated, and the first cut of the
-whole stage was reviewed again with short runs of single testbenches. Each finding below is given
-with its failing case, its severity, the fix taken and the test or run that
-covers it. A test that belongs to a part not built yet names that part, and
+whole stage was reviewed again with short runs of single testbenches. Each
+finding below is given with its failing case, its severity, the fix taken
+and the test or run that covers it. A test that belongs to a part not built yet names that part, and
 its case stands in signoff/pending.
 
 1. First round
@@ -167,7 +167,7 @@ its case stands in signoff/pending under the key named.
      - high
      - A current-limited transconductor feeds node A from the far output
        and takes 7/85 of its current back out of the virtual ground, which
-       puts the loop's zero-phase point on the peak of |v(out)/v(X)| at
+       puts the loop's zero-phase point on the peak of ``|v(out)/v(X)|`` at
        every code. The settled oscillation still runs 1.5% below that point
        (open: oscillation_ratio_settled).
      - Rows oscillation_ratio (0.995 to 1.005) and oscillation_loop_gain
@@ -182,10 +182,11 @@ its case stands in signoff/pending under the key named.
    * - 17
      - The DAC kept its last code through power-down.
      - high
-     - The comparators' SR latches and the DAC latches are forced to the
-       mid-scale code in power-down; the DAC switches break before make.
-     - wakeup.settle_ns, entered from a full-scale input with the DAC at
-       code 8.
+     - Reset of the flash and DAC latches to mid-scale in power-down. Open:
+       built and then taken back out, because with the bench loads of finding
+       26 the whole check took 734 CPU-minutes (signoff/pending,
+       flash_dac_reset).
+     - Open: flash_dac_reset.
    * - 18
      - peak_error cannot fail on the interim search.
      - high
@@ -215,15 +216,19 @@ its case stands in signoff/pending under the key named.
    * - 22
      - The wake-up measure passed a stage that never powered down.
      - medium
-     - The figure is void unless the output before the release is below
-       10% of the steady-state amplitude.
-     - tests/test_settling.py; wakeup testbench.
+     - The figure is void unless the output before the release is below 10% of
+       the steady-state amplitude. Open: built and then taken back out, because
+       with the bench loads of finding 26 the whole check took 734 CPU-minutes
+       (signoff/pending, flash_dac_reset).
+     - Open: flash_dac_reset.
    * - 23
      - The stage testbench did not judge its own stimulus.
      - medium
-     - It fails unless the input reaches full scale, all nine levels are
-       seen and no clear decision is wrong.
-     - tests/test_residue.py; stage testbench.
+     - The bench fails unless the input reaches full scale, all nine levels are
+       seen and no clear decision is wrong. Open: built and then taken back
+       out, because with the bench loads of finding 26 the whole check took 734
+       CPU-minutes (signoff/pending, flash_dac_reset).
+     - Open: flash_dac_reset. The stage testbench prints the three figures.
    * - 24
      - The whole check cost 370 CPU-minutes.
      - high
@@ -236,17 +241,20 @@ its case stands in signoff/pending under the key named.
    * - 25
      - Comparator offset under mismatch was never run.
      - medium
-     - Testbenches with many separate comparator and DAC element instances
-       in one deck.
-     - comparator_mismatch and dac_mismatch testbenches; open:
-       mismatch_every_corner.
+     - Testbenches with many separate comparator and DAC element instances in
+       one deck. Open: built and then taken back out, because with the bench
+       loads of finding 26 the whole check took 734 CPU-minutes
+       (signoff/pending, flash_dac_reset).
+     - Open: flash_dac_reset.
    * - 26
      - The next stage's comparators and the reference's impedance were left
        out of the benches.
      - medium
-     - vref through 10 ohm with 100 pF at the pin; the next-stage load is
-       a flash of eight clocked comparators on its own ladder.
-     - stage and wakeup testbenches.
+     - vref through 10 ohm with 100 pF, and a clocked next-stage flash as the
+       load. Open: built and then taken back out, because with the bench loads
+       of finding 26 the whole check took 734 CPU-minutes (signoff/pending,
+       flash_dac_reset).
+     - Open: flash_dac_reset.
    * - 27
      - The stiff retry was silent and doubled a run.
      - low
@@ -266,8 +274,11 @@ its case stands in signoff/pending under the key named.
    * - 30
      - The first DAC edge after wake-up could latch an old flash code.
      - high
-     - The flash's output latches are forced to mid-scale in power-down.
-     - wakeup testbench, released with the clock high and low.
+     - The flash's output latches forced to mid-scale in power-down. Open:
+       built and then taken back out, because with the bench loads of finding
+       26 the whole check took 734 CPU-minutes (signoff/pending,
+       flash_dac_reset).
+     - Open: flash_dac_reset.
    * - 31
      - A growing oscillation runs low.
      - medium
@@ -278,6 +289,6 @@ its case stands in signoff/pending under the key named.
      - The stage's peak and the resonator's peak differ.
      - medium
      - Measured at 10.3%, not 1.25%, because X is fed from about 320 ohm
-       against R1 of 221 ohm. A search on |v(out)/v(X)| moves the typical
+       against R1 of 221 ohm. A search on ``|v(out)/v(X)|`` moves the typical
        code from 13 to 20, where the stage gain is 1.849. Not fixed.
      - tune testbench prints both peaks; open: biquad_peak_definition.
