@@ -11,7 +11,7 @@ from measure import bench, calibrate, search, spectrum  # noqa: E402
 
 
 def gain():
-    code, trials, responses = calibrate.calibrated()
+    code, trials, responses, _ = calibrate.calibrated()
     return calibrate.report(code, trials) + [
         f"gain_10mhz = {spectrum.interpolate(*responses[code]['stage'], search.CENTRE_HZ):.5f}",
     ]

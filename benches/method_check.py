@@ -24,7 +24,7 @@ WINDOW = 1.5e-6
 TONE_HZ = 10e6 + 1 / (4 * WINDOW)
 
 # name: (options added after the header, largest time step)
-REFERENCE = ("gear", "method=gear klu=0", 1e-9)
+REFERENCE = ("gear", "method=gear klu=0 rshunt=1e12", 1e-9)
 STEPS = [("gear_klu", "method=gear klu=1", 1e-9), ("trap_klu", "method=trap klu=1", 1e-9),
          ("trap_klu_long", "method=trap klu=1", 2.5e-9)]
 SIGNOFF = ("signoff", "", None)
@@ -33,7 +33,7 @@ SIGNOFF = ("signoff", "", None)
 PEAK_TOLERANCE = 1.0
 
 
-def transient(name, options, longest, code, amplitude, place):
+def transient(name, options, longest, code, amplitude, place, seeds):
     stop = SETTLE + WINDOW
     step = testbench.transient(stop) if longest is None else f"tran {testbench.STEP:.3g} {stop:.6g} 0 {longest:.3g}"
     control = "\n".join([
@@ -49,7 +49,7 @@ def transient(name, options, longest, code, amplitude, place):
         "let settled = 1",
         "print settled",
     ])
-    body = testbench.stage(code, clock=True, tone=(amplitude, TONE_HZ, 0.0))
+    body = "\n".join([testbench.stage(code, clock=True, tone=(amplitude, TONE_HZ, 0.0)), *seeds])
     if options:
         body += f"\n.options {options}"
     before = ngspice.cpu_seconds()
@@ -80,11 +80,13 @@ def compare(reference, candidate):
 
 
 def check():
-    code, trials, _ = calibrate.calibrated()
+    code, trials, _, state = calibrate.calibrated()
     place = ngspice.folder()
     amplitude = testbench.FULL_SCALE / calibrate.pin_ratio(code, TONE_HZ, place)
     settings = [REFERENCE] + (STEPS if "--each" in sys.argv else []) + [SIGNOFF]
-    runs = {name: transient(name, options, longest, code, amplitude, place) for name, options, longest in settings}
+    seeds = calibrate.seeds(state, code)
+    runs = {name: transient(name, options, longest, code, amplitude, place, seeds)
+            for name, options, longest in settings}
 
     lines = calibrate.report(code, trials) + [f"* sign-off options: {ngspice.options()}, largest step {testbench.LONGEST:.3g} s"]
     for name, _, _ in settings:

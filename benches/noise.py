@@ -13,7 +13,7 @@ BAND = (7.5e6, 12.5e6, 101)
 
 
 def estimate():
-    code, trials, _ = calibrate.calibrated()
+    code, trials, _, state = calibrate.calibrated()
     place = ngspice.folder()
     start, stop, points = BAND
     control = "\n".join([
@@ -29,7 +29,7 @@ def estimate():
         "let settled = 1",
         "print settled",
     ])
-    body = testbench.stage(code, clock=False)
+    body = "\n".join([testbench.stage(code, clock=False), *calibrate.seeds(state, code)])
     values, log = ngspice.run("noise", testbench.deck("stage noise", body, control), place)
     if "settled" not in values:
         raise ngspice.SimulationError("noise: the noise run did not finish")

@@ -17,7 +17,7 @@ TONE_HZ = 10e6 + 1 / (4 * WINDOW)
 
 
 def stage():
-    code, trials, _ = calibrate.calibrated()
+    code, trials, _, state = calibrate.calibrated()
     place = ngspice.folder()
     amplitude = testbench.FULL_SCALE / calibrate.pin_ratio(code, TONE_HZ, place)
     stop = SETTLE + WINDOW
@@ -34,7 +34,11 @@ def stage():
         "let settled = 1",
         "print settled",
     ])
-    body = testbench.stage(code, clock=True, tone=(amplitude, TONE_HZ, 0.0))
+    # The operating point starts from the searched code's settled state, which
+    # is also the state at t = 0 (clock low, tone at zero); from the latch
+    # nodesets alone it needed gmin stepping and about 100 s.
+    body = "\n".join([testbench.stage(code, clock=True, tone=(amplitude, TONE_HZ, 0.0)),
+                      *calibrate.seeds(state, code)])
     values, _ = ngspice.run("stage", testbench.deck("stage at 0 dBFS", body, control), place, minutes=40)
     if "settled" not in values or "power_avg" not in values:
         raise ngspice.SimulationError("stage: the transient did not finish")

@@ -11,7 +11,7 @@ from measure import bench, calibrate, search, spectrum  # noqa: E402
 
 
 def tune():
-    code, trials, responses = calibrate.calibrated()
+    code, trials, responses, _ = calibrate.calibrated()
     frequency, height = spectrum.peak(*responses[code]["stage"])
     biquad, biquad_height = spectrum.peak(*responses[code]["resonator"])
     return calibrate.report(code, trials) + [

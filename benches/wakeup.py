@@ -39,7 +39,7 @@ def run(code, phase, amplitude, place):
 
 
 def wakeup():
-    code, trials, _ = calibrate.calibrated()
+    code, trials, _, _ = calibrate.calibrated()
     place = ngspice.folder()
     amplitude = TONE_PEAK / calibrate.pin_ratio(code, TONE_HZ, place)
     times = [run(code, phase, amplitude, place) for phase in PHASES]

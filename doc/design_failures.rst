@@ -245,6 +245,29 @@ are from schematic simulations at the typical corner unless stated.
        so X is no voltage source for the biquad.
      - Not fixed. The search keeps the stage's peak, and the tune testbench
        prints both peaks and their ratio.
+   * - The stage transient's operating point took about 115 s at typical,
+       through failed dynamic gmin stepping and then true gmin stepping
+     - Only the latches had seeds; the rest of the stage started from zero.
+     - The stage and noise testbenches seed every node from the settled
+       state that their own search already computed (14 Newton iterations,
+       the same solution within 7 uV).
+   * - A typical stage run cost 2762 CPU seconds (make check had the same
+       retry at fast_cold and in one mismatch sample)
+     - At a 2.5 ns largest step the run stopped on a time step too small at
+       1.19 us, 1 ns after a flash clock edge where four comparators'
+       SR latches flip at once, and ran again at a relative tolerance of
+       1e-4. The node that ngspice names (ibias_source, inp, xbench.pd or
+       xbench.code4 in runs that differed only in their options) is only
+       the first unconverged node in its order, not the cause.
+     - The largest step is 1 ns, the gear reference's step, which went
+       through the same run in 877 s. Still unmended: why a step cut to
+       3e-21 s cannot converge there.
+   * - Candidate cures of that stop, each run once at typical
+     - A charge tolerance of 1e-13 C went through in 579 s but moved the
+       peak residue from 28.8% to 39.7% of full scale and 17 of 59 flash
+       decisions; a transient tolerance of 3 went through in 1053 s; a
+       1 Gohm node shunt passed a stop at 63 ns but not the one at 1.19 us.
+     - None adopted; the charge tolerance is rejected for its error.
 
 6. Calibration transconductor
 -----------------------------

@@ -259,8 +259,13 @@ its case stands in signoff/pending under the key named.
      - The stiff retry was silent and doubled a run.
      - low
      - The retry is printed on stderr and listed after each signoff run,
-       and the bench driver's inner node carries 10 fF.
-     - make check output.
+       and the bench driver's inner node carries 10 fF. The stop that it
+       answers is not at a bench-driver node: ngspice names the first
+       unconverged node in its order, and the stop lies 1 ns after a flash
+       clock edge where several comparators flip at once. The 1 ns largest
+       step goes through it at typical; its cause is open (design
+       failures, simulation cost).
+     - make check output, and its list of stiff retries.
    * - 28
      - A degenerated 100 uA transconductor could not start the loop.
      - high

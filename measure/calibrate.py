@@ -115,7 +115,12 @@ def pin_ratio(code, frequency, place=None):
 
 
 def calibrated(place=None):
-    """(code, trials, responses): responses maps each code run to its responses by name."""
+    """(code, trials, responses, state).
+
+    responses maps each code run to its responses by name; state is the
+    settled state of prime(), whose seeds() let a later run of the same bench
+    start its operating point there.
+    """
     responses, state = {}, prime(PRIMED, place or ngspice.folder())
 
     @functools.cache
@@ -125,7 +130,7 @@ def calibrated(place=None):
 
     code, trials = search.search(peak_at)
     peak_at(code)
-    return code, trials, responses
+    return code, trials, responses, state
 
 
 def report(code, trials):
