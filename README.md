@@ -100,17 +100,24 @@ their mismatch has not been run yet.
 ## 2. Use
 
 The project needs `signoff`, the sign-off command installed on the machine,
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with NumPy
-and pytest. Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF
-OPEN` means that everything that failed stands in signoff/pending.
+ngspice 45, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3
+with NumPy and pytest. Only a run that ends in `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 ```
-make          # the stage's row testbenches at typical, then the results table
-make check    # tests of the measurement code, then signoff run on every configuration
+make               # the stage's row testbenches at typical, then the results table
+make check         # tests of the measurement code, the core's layout, then signoff run on every configuration
+make layout        # build/gds/resonator_core.gds from layout/resonator_core.py
+make layout-plot   # doc/resonator_core_layout.png from the GDS
+make blocks        # block testbenches at typical, figures without rows
+make method-check  # stage transient under the sign-off options against the gear reference, every corner
+make crossed       # shortest testbench of each block at the crossed corners
 ```
 
-`make blocks` runs the block testbenches at typical, which print figures
-without rows. `.ci/run` installs the Python packages and calls `make check`.
+`.ci/run` installs the Python packages and calls `make check`. The
+simulator options of every testbench are those of the `[spice]` table of
+each configuration, and the hand runs of measure/ngspice.py read the same
+table.
 
 ## 3. Interface
 
@@ -124,7 +131,7 @@ The stage has the pins below (subcircuit `hatvane` in circuits/hatvane.sp).
 | clk | in | 40 MHz clock, CMOS levels |
 | pd | in | power-down, active high, asynchronous |
 | code4 ... code0 | in | bank code of the lattice, prefilter and resonator |
-| cal | in | closes the calibration feedback; the n side closes one to two clocks after the p side, and both open when cal falls |
+| cal | in | turns on the calibration transconductor; the last part of the n side's return follows one to two clocks later, which kicks the resonator, and all of it turns off when cal falls |
 | osc | out | sign of the residue, sampled on the rising clock edge |
 | vref | in | 0.8 V DAC and ladder reference |
 | ibias | in | 20 uA sourced into the pin |
@@ -142,43 +149,100 @@ edges on every digital pin, and a copy of the next stage's input network as
 the load. Testbenches that need a bank code run the calibration's search
 first (measure/search.py, measure/calibrate.py): most significant bit first,
 target count 259, half the bank's largest step (2.08%) above 256, with
-trial frequencies taken from AC runs of the stage, until the model's search
-replaces it. A transient that stops on a time step too small is run once
-more at a relative tolerance of 1e-4.
+trial frequencies taken from the peak of the stage's response in AC runs,
+until the model's search replaces it. Each search first settles the stage
+from rest over three clocks and six more periods with the clock stopped,
+and seeds every AC run from that state. The tune testbench also prints the
+peak of the biquad's own response, |v(out)/v(X)|, and its ratio to the
+stage's.
 
-The run times below are wall-clock minutes of one run at typical, measured
-with the row testbenches running side by side on 8 cores (`signoff sim` of
-all eight at typical; schematic). The block testbenches ran four at a time.
+The oscillation testbench starts the calibration loop at codes 0 and 31
+and stops each run 450 ns after the output first reaches 90 mV. The ratio
+testbench opens the calibration loop at the transconductor's gates and
+compares its zero-phase crossing with the peak of |v(out)/v(X)| at codes 0,
+16 and 31. The wake-up testbench still enters power-down from a quiet
+input, and the next-stage load still has no clocked comparators (see
+signoff/pending).
 
-| testbench | runs | minutes |
-|---|---|---|
-| tune | interim search (8-clock settling transient, six AC runs) | 1.4 |
-| gain | interim search | 1.4 |
-| noise | interim search, one .noise run | 3.0 |
-| stage | interim search, 1.9 us transient of the whole stage | 11.0 |
-| wakeup | interim search, three 1.1 us transients | 13.2 |
-| powerdown | one 400 ns transient | 1.0 |
-| stability | operating point and four AC runs at each of two codes | 0.1 |
-| oscillation | three 1.4 us transients | 16.0 |
-| clock, comparator, ladder | block transients | 2.1, 0.4, 0.4 |
-| dac_element, dac_delay | block transients | 1.3, 2.2 |
-| lattice, prefilter, resonator_ac | AC runs | under 0.1 each |
+Every simulation takes its options from the `[spice]` table of its
+configuration: gear integration, the sparse solver and rshunt. A transient
+that stops on a time step too small is run once more at a relative
+tolerance of 1e-4; the retry is printed, its first log is kept, and
+`make check` lists every retry after each configuration. The whole-stage
+transients use a largest step of 1 ns, the gear reference's step. A 2.5 ns
+step was used before: against the 1 ns gear reference, full-length stage
+runs (`make method-check`, schematic) gave the figures below, but in the
+whole check a quarter of the stage runs at 2.5 ns stopped on a time step
+too small, 1 ns after a flash clock edge where several comparators flip at
+once, and their retry cost twice a whole run. At typical the stage
+testbench took 2762 CPU seconds with that retry and 898 s at 1 ns (`signoff
+sim signoff/hatvane.toml stage --corner typical --samples 0`, schematic);
+fast_cold took 875 s and slow_cold 1028 s at 1 ns, with no retry. The stage
+and noise testbenches start their operating point from the settled state
+of their own search, which saved about 100 s of gmin stepping in each.
 
-The first whole-stage transient, 200 ns with the clock running, took 171 s
-before the largest time step was set to 1 ns; the whole-stage transient now
-runs at about 0.3 s for each nanosecond on one thread, and twice that when
-it must be repeated at the tighter tolerance. The stage testbench misses the
-plan's 4 minutes for 1.5 us on one thread, and the oscillation and wake-up
-testbenches miss its 2 minutes a run, so `make check` took 63 minutes on 8
-cores (380 CPU-minutes) against the 30 minutes aimed at.
+| corner | code | peak output, reference | shift, points of full scale | rms difference | flash decisions differing | CPU time against the reference |
+|---|---|---|---|---|---|---|
+| typical | 20 | 38.27% | -0.06 | 2.5 mV | 0 of 59 | 0.86 |
+| slow_hot | 7 | 32.06% | -0.61 | 2.1 mV | 0 | 0.89 |
+| slow_cold | 9 | 40.98% | -0.10 | 2.0 mV | 0 | 0.84 |
+| fast_hot | 26 | 35.47% | +0.02 | 2.5 mV | 0 | 0.93 |
+| fast_cold | 29 | 30.63% | +0.00 | 2.7 mV | 0 | 0.90 |
 
-## 5. Files
+These runs were made on the schematic as it stood before the flash, DAC,
+OTA and transconductor changes of this revision, and the codes at typical,
+slow_hot and slow_cold came from a trial search on the biquad's own peak,
+which was dropped (see design failures); the comparison holds the circuit
+and the code fixed within each corner. At typical the changes
+were also timed one at a time (`method_steps`): KLU gave 0.88 of the
+reference's CPU time with an identical waveform, the trapezoidal method
+with KLU 0.71 with one flash decision changed, and both with the 2.5 ns
+step 0.61 with two changed. Neither was adopted, because with KLU the
+transient's operating point failed at slow_cold and the trapezoidal run
+stopped on a time step too small at fast_cold. KLU has not been tried again
+since the operating points are seeded.
+
+CPU_TABLE_PLACEHOLDER
+
+## 5. Crossed corners
+
+`make crossed` runs the shortest testbench of each block once at corners
+that cross the locked ones: slow MOS with fast passives at -20 C and
+1.14 V, fast MOS with slow passives at 85 C and 1.26 V, and the sf and fs
+MOS corners at 27 C and 1.2 V (records/crossed.toml), and fast_hot at
+1.14 V and slow_cold at 1.26 V. Its run on this design (schematic, 63
+CPU-minutes, 12 minutes on 8 cores) gave the figures below; the locked
+corners are unchanged.
+
+| crossed corner | peak error | DM / CM margin | power-down | ladder tap error | comparator decision, kickback | DAC delay |
+|---|---|---|---|---|---|---|
+| slow MOS, fast passives, -20 C | -0.48% (code 28) | 59.2 / 87.8 deg | 0.015 uA | 0.62 mV | 2.48 ns, 0.88 mV | 0.50 ns |
+| fast MOS, slow passives, 85 C | +0.40% (code 2) | 64.8 / 96.9 deg | 8.85 uA | 2.13 mV | 0.66 ns, 1.96 mV | 0.28 ns |
+| sf | -1.31% (code 14) | 59.2 / 91.6 deg | 0.22 uA | 1.44 mV | 0.97 ns, 1.41 mV | 0.36 ns |
+| fs | -1.49% (code 14) | 63.0 / 92.8 deg | 0.38 uA | 1.21 mV | 1.16 ns, 1.32 mV | 0.38 ns |
+| fast_hot at 1.14 V | -0.99% (code 26) | 80.4 / 93.2 deg | 8.21 uA | 1.04 mV | 0.99 ns, 1.43 mV | 0.32 ns |
+| slow_cold at 1.26 V | -1.11% (code 4) | 47.9 / 85.9 deg | 0.018 uA | 1.54 mV | 1.09 ns, 1.33 mV | 0.40 ns |
+
+Every row that the set runs was met. Two findings stand in
+signoff/pending: the ladder's tap error of 2.13 mV at fast MOS with slow
+passives misses its 2 mV block target, and the clock testbench's delay
+figures count edges from power-up, so at fs they compared edges a clock
+apart (the restart after a power-down took 33 ns at every crossed corner).
+The lattice and prefilter testbenches read a fixed code 13, so their
+figures at crossed passives (up to 8.4 degrees of lattice phase) say
+nothing of the searched code; that is the open lattice_centring item. The
+DAC element's weight moves 8.5 to 10.7% from nominal wherever the passives
+leave typical, as the whole bank of resistors does.
+
+## 6. Files
 
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file; the leaf blocks are the sign-off cells |
+| layout/ | the klayout.db script of the resonator core and its plot |
 | benches/ | testbench decks and command testbenches |
 | measure/ | search and measurement code of the command testbenches |
-| tests/ | pytest tests of the measurement code |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review and design failures |
+| tests/ | pytest tests of the measurement code; tests/faults holds the planted faults |
+| signoff/ | configurations, locked limits and the pending list |
+| records/ | configurations of the records outside the check (crossed corners) |
+| doc/ | design review, design failures and the layout plot |
