@@ -19,9 +19,7 @@ import numpy  # noqa: E402
 
 from measure import bench, calibrate, ngspice, residue, testbench  # noqa: E402
 
-SETTLE = 400e-9
-WINDOW = 1.5e-6
-TONE_HZ = 10e6 + 1 / (4 * WINDOW)
+SETTLE, TONE_HZ = testbench.SETTLE, testbench.TONE_HZ
 
 # name: (options added after the header, largest time step)
 REFERENCE = ("gear", "method=gear klu=0 rshunt=1e12", 1e-9)
@@ -34,21 +32,7 @@ PEAK_TOLERANCE = 1.0
 
 
 def transient(name, options, longest, code, amplitude, place, seeds):
-    stop = SETTLE + WINDOW
-    step = testbench.transient(stop) if longest is None else f"tran {testbench.STEP:.3g} {stop:.6g} 0 {longest:.3g}"
-    control = "\n".join([
-        "save outp outn inp inn d0 d1 d2 d3 d4 d5 d6 d7 vdd vref ibias vdd#branch vref#branch vibias#branch xbench.clk",
-        step,
-        "let vout = v(outp)-v(outn)",
-        "let vin = v(inp)-v(inn)",
-        "let power = -(i(vdd)*v(vdd)) - (i(vref)*v(vref)) + i(vibias)*v(ibias)",
-        f"meas tran power_avg avg power from={SETTLE:.6g} to={stop:.6g}",
-        "let clk = v(xbench.clk)",
-        "linearize vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk",
-        f"wrdata {name}_wave.txt vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk",
-        "let settled = 1",
-        "print settled",
-    ])
+    control = testbench.stage_control(f"{name}_wave.txt", longest)
     body = "\n".join([testbench.stage(code, clock=True, tone=(amplitude, TONE_HZ, 0.0)), *seeds])
     if options:
         body += f"\n.options {options}"

@@ -9,31 +9,14 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from measure import bench, calibrate, ngspice, residue, testbench  # noqa: E402
 
-# The tone sits a quarter of the window's inverse above fs/4, so the sampling
-# phase walks the whole 90 degree symmetry period of fs/4 within the window.
-SETTLE = 400e-9
-WINDOW = 1.5e-6
-TONE_HZ = 10e6 + 1 / (4 * WINDOW)
+SETTLE, TONE_HZ = testbench.SETTLE, testbench.TONE_HZ
 
 
 def stage():
     code, trials, _, state = calibrate.calibrated()
     place = ngspice.folder()
     amplitude = testbench.FULL_SCALE / calibrate.pin_ratio(code, TONE_HZ, place)
-    stop = SETTLE + WINDOW
-    control = "\n".join([
-        "save outp outn inp inn d0 d1 d2 d3 d4 d5 d6 d7 vdd vref ibias vdd#branch vref#branch vibias#branch xbench.clk",
-        testbench.transient(stop),
-        "let vout = v(outp)-v(outn)",
-        "let vin = v(inp)-v(inn)",
-        "let power = -(i(vdd)*v(vdd)) - (i(vref)*v(vref)) + i(vibias)*v(ibias)",
-        f"meas tran power_avg avg power from={SETTLE:.6g} to={stop:.6g}",
-        "let clk = v(xbench.clk)",
-        "linearize vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk",
-        "wrdata stage_wave.txt vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk",
-        "let settled = 1",
-        "print settled",
-    ])
+    control = testbench.stage_control("stage_wave.txt")
     # The operating point starts from the searched code's settled state, which
     # is also the state at t = 0 (clock low, tone at zero); from the latch
     # nodesets alone it needed gmin stepping and about 100 s.

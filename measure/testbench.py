@@ -67,6 +67,33 @@ def transient(stop):
     return f"tran {STEP:.3g} {stop:.6g} 0 {LONGEST:.3g}"
 
 
+# The stage testbench's 0 dBFS run: the tone sits a quarter of the window's
+# inverse above fs/4, so the sampling phase walks the whole 90 degree symmetry
+# period of fs/4 within the window.
+SETTLE = 400e-9
+WINDOW = 1.5e-6
+TONE_HZ = 10e6 + 1 / (4 * WINDOW)
+
+
+def stage_control(wave, longest=None):
+    """Control lines of the 0 dBFS run: average power after settling, and the waveform file."""
+    stop = SETTLE + WINDOW
+    step = transient(stop) if longest is None else f"tran {STEP:.3g} {stop:.6g} 0 {longest:.3g}"
+    return "\n".join([
+        "save outp outn inp inn d0 d1 d2 d3 d4 d5 d6 d7 vdd vref ibias vdd#branch vref#branch vibias#branch xbench.clk",
+        step,
+        "let vout = v(outp)-v(outn)",
+        "let vin = v(inp)-v(inn)",
+        "let power = -(i(vdd)*v(vdd)) - (i(vref)*v(vref)) + i(vibias)*v(ibias)",
+        f"meas tran power_avg avg power from={SETTLE:.6g} to={stop:.6g}",
+        "let clk = v(xbench.clk)",
+        "linearize vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk",
+        f"wrdata {wave} vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk",
+        "let settled = 1",
+        "print settled",
+    ])
+
+
 def deck(title, body, control):
     """A whole deck: corner header, circuits, bench models, bench lines and control block."""
     models = ngspice._flatten(ngspice.ROOT / "benches" / "bench_models.sp", set())

@@ -18,3 +18,16 @@ def test_code_bits_are_least_significant_first():
     assert testbench.bits(0b10010) == [0, 1, 0, 0, 1]
     with pytest.raises(ValueError):
         testbench.bits(32)
+
+
+def test_stage_control_averages_power_after_settling_and_writes_its_wave():
+    lines = testbench.stage_control("stage_wave.txt").splitlines()
+    assert lines[1] == testbench.transient(testbench.SETTLE + testbench.WINDOW)
+    meas = [line for line in lines if line.startswith("meas tran power_avg")][0]
+    assert f"from={testbench.SETTLE:.6g}" in meas and f"to={testbench.SETTLE + testbench.WINDOW:.6g}" in meas
+    assert any(line.startswith("wrdata stage_wave.txt vout vin") for line in lines)
+
+
+def test_stage_control_takes_another_largest_step():
+    words = testbench.stage_control("gear_wave.txt", 2.5e-9).splitlines()[1].split()
+    assert float(words[4]) == 2.5e-9 and float(words[1]) == testbench.STEP
