@@ -261,7 +261,9 @@ are from schematic simulations at the typical corner unless stated.
        the first unconverged node in its order, not the cause.
      - The largest step is 1 ns, the gear reference's step, which went
        through the same run in 877 s. Still unmended: why a step cut to
-       3e-21 s cannot converge there.
+       3e-21 s cannot converge there. In the whole check one of fifteen
+       stage runs (mismatch sample 1) still stopped, at 489 ns, 1 ns after
+       a flash clock edge, and its retry took it to 1905 s.
    * - Candidate cures of that stop, each run once at typical
      - A charge tolerance of 1e-13 C went through in 579 s but moved the
        peak residue from 28.8% to 39.7% of full scale and 17 of 59 flash

@@ -232,12 +232,14 @@ its case stands in signoff/pending under the key named.
    * - 24
      - The whole check cost 370 CPU-minutes.
      - high
-     - Options in one place, a 2.5 ns largest step checked against gear at
-       every corner, a shorter settling run before each search, start-up
-       runs that stop once their figure is in. KLU and the trapezoidal
-       method failed at slow_cold and fast_cold. The check is still over
-       its budget.
-     - CPU time per testbench in the README; open: ci_cpu_budget.
+     - Options in one place, a shorter settling run before each search,
+       start-up runs that stop once their figure is in, operating points
+       seeded from each search's settled state, and a 1 ns largest step,
+       which stops on a time step too small less often than 2.5 ns and so
+       costs less. KLU and the trapezoidal method failed at slow_cold and
+       fast_cold. The whole check still took 405 CPU-minutes.
+     - CPU time per testbench in the README (scripts/cpu_table.py over
+       the whole check); open: ci_cpu_budget.
    * - 25
      - Comparator offset under mismatch was never run.
      - medium

@@ -5,10 +5,12 @@
 """Prints the CPU time of every testbench of one or more signoff runs.
 
 A command testbench prints simulation_cpu_s, the CPU seconds of every
-simulation that it waited for, as the last line of its command.log; a deck
-testbench's ngspice log ends with its total elapsed time, which equals its
-CPU time for a single-threaded run that has a core of its own. Every run
-folder must hold one of the two, or the table fails.
+simulation that it waited for, as the last line of its command.log. A deck
+testbench's figure is its elapsed time: the ngspice log's own total where it
+prints one, or else the time from signoff's command file (run.log.cmd,
+written as the run starts) to its log (run.log, written as it ends). For a
+single-threaded ngspice run with a core of its own, elapsed time equals CPU
+time. Every run folder must give one of these, or the table fails.
 
     python3 scripts/cpu_table.py build/signoff/hatvane build/signoff/resonator
 """
@@ -34,9 +36,12 @@ def run_seconds(folder):
             raise TableError(f"{command}: no simulation_cpu_s line")
         return float(found[-1])
     seconds = [float(value) for log in sorted(folder.glob("*.log")) for value in DECK.findall(log.read_text(errors="replace"))]
-    if not seconds:
-        raise TableError(f"{folder}: neither a command.log nor an ngspice log with its elapsed time")
-    return sum(seconds)
+    if seconds:
+        return sum(seconds)
+    start, end = folder / "run.log.cmd", folder / "run.log"
+    if start.exists() and end.exists() and end.stat().st_mtime >= start.stat().st_mtime:
+        return end.stat().st_mtime - start.stat().st_mtime
+    raise TableError(f"{folder}: neither a command.log, an ngspice log with its elapsed time, nor a deck run's start and end")
 
 
 def benches(run):

@@ -58,3 +58,20 @@ def test_a_missing_folder_or_empty_run_fails(tmp_path):
         cpu_table.benches(tmp_path / "empty")
     with pytest.raises(SystemExit):
         cpu_table.main([])
+
+
+def test_a_deck_run_without_its_total_takes_the_time_from_start_to_log(tmp_path):
+    import os
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    (folder / "run.log").write_text("startup_ns = 148.8\n")
+    os.utime(folder / "run.log.cmd", (1000.0, 1000.0))
+    os.utime(folder / "run.log", (1600.0, 1600.0))
+    assert cpu_table.run_seconds(folder) == 600.0
+    os.utime(folder / "run.log", (400.0, 400.0))
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.run_seconds(folder)
+    (folder / "run.log").unlink()
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.run_seconds(folder)

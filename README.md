@@ -23,66 +23,57 @@ calibration holds every RC product of the signal path.
 
 ## 1. Results
 
-The table below gives the figures of the typical corner, all from
-simulations of the schematic (no layout exists yet). Each names the row
-testbench that made it; the runs are `signoff sim signoff/hatvane.toml
-BENCH --corner typical`, as `make` runs them. Rows not met at some corner,
-and parts not yet built, stand in signoff/pending, and `make check` runs
-every row at every corner.
+Every figure below comes from one whole check, `.ci/run` on a clean clone
+(`make check`: `signoff run signoff/hatvane.toml` on the schematic at
+every corner and over ten fixed-seed mismatch samples of the stage, then
+`signoff run signoff/resonator.toml` on the drawn core), unless its line
+names another run. The stage testbenches simulate the schematic with
+estimated wire loads; only the core's loop testbench (core_stability)
+simulates the extracted layout, so no row of hatvane.toml is an extracted
+figure yet (signoff/pending: extracted_core_in_stage). Rows not met, and
+parts not yet built, stand in signoff/pending. That run ended SIGNOFF OPEN
+for the stage (every transistor row met; the eight rows of the model and
+the calibration logic open) and SIGNOFF PASS for the core.
 
-| figure | limit | typical, schematic | testbench |
-|---|---|---|---|
-| resonator peak against 10 MHz at the searched code | +-2% | -0.22% (code 13, 9.978 MHz) | tune |
-| stage gain at 10 MHz | 1.9 to 2.1 | 2.006 | gain |
-| peak stage output, 0 dBFS tone, share of full scale | 80% | 31.8% | stage |
-| power from vdd, vref and ibias | 6 mW | 3.92 mW | stage |
-| input-referred noise, 7.5 to 12.5 MHz (.noise estimate) | 100 uVrms (stretch 70) | 65.1 uVrms | noise |
-| wake-up to 1% settled, worst of three release phases | 500 ns | 327 ns | wakeup |
-| power-down current (the row is at fast_hot) | 10 uA | 0.18 uA | powerdown |
-| differential loop phase margin, worse of codes 0 and 31 | 45 deg | 66.2 deg | stability |
-| common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 107.0 deg | stability |
-| calibration oscillator start-up to 90 mV, worst of codes 0, 16, 31 | 2000 ns | 518 ns (code 31) | oscillation |
+| figure | limit | typical, schematic | worst over the corners, schematic | testbench |
+|---|---|---|---|---|
+| resonator peak against 10 MHz at the searched code | +-2% | -1.42% (code 14, 9.858 MHz) | -1.44% at slow_cold | tune |
+| stage gain at 10 MHz | 1.9 to 2.1 at typical, 1.8 to 2.2 over corners | 1.994 | 1.964 (slow_cold) to 2.038 (fast_hot) | gain |
+| peak stage output, 0 dBFS tone, share of full scale | 80% | 28.8% | 37.7% at slow_hot | stage |
+| the same over ten mismatch samples at typical | 80% | | 40.4% (sample 2) | stage |
+| power from vdd, vref and ibias (typical row) | 6 mW | 4.31 mW | | stage |
+| input-referred noise, 7.5 to 12.5 MHz (.noise estimate) | 100 uVrms (stretch 70) | 63.1 uVrms | 76.0 uVrms at slow_hot | noise |
+| wake-up to 1% settled, worst of three release phases | 500 ns | 335.5 ns | 423.9 ns at slow_hot | wakeup |
+| power-down current (the row is at fast_hot) | 10 uA | | 8.85 uA | powerdown |
+| differential loop phase margin, worse of codes 0 and 31 | 45 deg | 61.3 deg | 52.3 deg at fast_cold | stability |
+| common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 92.5 deg | 82.2 deg at fast_cold | stability |
+| calibration oscillator start-up, worst of codes 0 and 31 | 2000 ns | 187 ns (code 31) | 287 ns at slow_hot | oscillation |
+| calibration loop zero-phase crossing over the peak of out over X, codes 0, 16, 31 | 0.995 to 1.005 | 1.0008 to 1.0009 | 0.9993 (fast_hot) to 1.0017 (fast_cold) | oscillation_ratio |
+| calibration loop gain at that crossing | at least 1.5 | 2.24 to 2.33 | 2.11 at slow_hot | oscillation_ratio |
+| core's differential loop margin, extracted layout | 45 deg | 59.1 deg | 50.2 deg at fast_cold | core_loop (resonator.toml) |
 
-The stage testbench runs 1.5 us after 400 ns of settling with a 0 dBFS tone
-at 10.167 MHz, a quarter of the window's inverse above fs/4, so the sampling
-phase walks the whole 90 degree period of fs/4. At typical it saw all nine
-flash levels and no flash decision that disagreed with the sampled input
-away from a threshold; the input reached 102.8% of full scale, because the
-source is set from the pin voltage of an AC run. The other corners and ten
-mismatch samples run in `make check`.
+The searched codes were 14, 2, 4, 27 and 29 at typical, slow_hot,
+slow_cold, fast_hot and fast_cold. Every stage run, at the corners and in
+the samples, saw all nine flash levels and no wrong flash decision away
+from a threshold, with the input at 102.5 to 103.0% of full scale (the
+source is set from the pin voltage of an AC run). The noise stretch limit
+of 70 uVrms is missed at slow_hot (76.0) and fast_hot (70.6). The biquad's
+own peak, |v(out)/v(X)|, lies 9.7 to 10.5% above the stage's at the five
+corners (tune testbench); the calibration loop sits on that peak, the
+interim search on the stage's (signoff/pending: biquad_peak_definition).
+The ratio row compares the loop's AC zero-phase crossing with that peak;
+a settled transient runs about 1.5% below the crossing
+(oscillation_ratio_settled).
 
-The whole check (`make check`, which runs `signoff run
-signoff/hatvane.toml` on the schematic at every corner and over ten
-fixed-seed mismatch samples of the stage) gave the worst figures below.
-
-| figure | limit | worst, schematic | where |
-|---|---|---|---|
-| resonator peak against 10 MHz at the searched code | +-2% | -1.39% | fast_cold |
-| peak stage output, 0 dBFS | 80% | 37.0% | slow_hot |
-| peak stage output over the mismatch samples | 80% | 40.2% | typical, sample 2 |
-| input-referred noise | 100 uVrms | 77.5 uVrms | slow_hot |
-| wake-up | 500 ns | 370 ns | slow_hot |
-| power-down current | 10 uA | 6.83 uA | fast_hot |
-| stage gain at 10 MHz, over the corners | 1.8 to 2.2 | 1.979 to 2.024 | slow_cold, slow_hot |
-| differential loop phase margin | 45 deg | 57.4 deg | fast_cold |
-| common-mode loop phase margin | 45 deg | 102.1 deg | fast_cold |
-| calibration oscillator start-up | 2000 ns | not measured at slow_hot and slow_cold | |
-
-The oscillator start-up row is open: at slow_cold code 31 does not reach
-90 mV within the testbench's 1.31 us after cal, and at slow_hot it reaches
-it at 875 ns but too late for the frequency reading that the testbench also
-takes. The noise stretch limit of 70 uVrms is missed at slow_hot and
-fast_hot.
-
-Noise is shared about equally between the biquad's resistors (49.8% of the
-output noise power) and the OTA (47.5%); the DAC, prefilter and lattice
-take 1.2%, 1.0% and 0.5% (noise testbench, typical). Calibration time and
-error, the model's agreement and the logic's figures have no value yet,
-because the model and the calibration logic are not built.
+Noise is shared between the biquad's resistors (51.2% of the output noise
+power) and the OTA (46.0%); the DAC, prefilter and lattice take 1.2%,
+1.1% and 0.6% (noise testbench, typical). Calibration time and error, the
+model's agreement and the logic's figures have no value yet, because the
+model and the calibration logic are not built.
 
 The block testbenches print the figures below at typical (`make blocks`,
-schematic). The comparator and DAC figures are those of the nominal sample;
-their mismatch has not been run yet.
+schematic, run on this revision). The comparator and DAC figures are
+those of the nominal sample; their mismatch has not been run.
 
 | block figure | target | typical, schematic | testbench |
 |---|---|---|---|
@@ -92,10 +83,11 @@ their mismatch has not been run yet.
 | ladder tap error, 99 uA from vref | 2 mV | 1.32 mV | ladder |
 | DAC element weight error, nominal sample | sigma at most 0.3% | 0.002% | dac_element |
 | flash clock edge to 50% of the DAC current, less half a period | centred in the lattice | 0.369 ns | dac_delay |
-| input-path phase against the quantiser path at 10 MHz, code 13 | 0.8 deg | -0.02 deg (gain +0.05%) | lattice |
+| input-path phase against the quantiser path at 10 MHz, code 13 | 0.8 deg | -0.02 deg (gain +0.06%) | lattice |
 | prefilter corner from a 321 ohm source, code 13 | 20 MHz +- 5% | 24.6 MHz | prefilter |
-| skew between the flash and DAC phases | 100 ps | 21 ps | clock |
+| skew between the flash and DAC phases | 100 ps | 20 ps | clock |
 | stagger of the calibration switches, at cal and after a wake-up | at least one clock | 48.1 ns, 58.0 ns | clock |
+| restart after power-down to the first flash phase | | 33.0 ns | clock |
 
 ## 2. Use
 
@@ -202,7 +194,37 @@ transient's operating point failed at slow_cold and the trapezoidal run
 stopped on a time step too small at fast_cold. KLU has not been tried again
 since the operating points are seeded.
 
-CPU_TABLE_PLACEHOLDER
+The CPU time of each row testbench over that whole check, written by
+`python3 scripts/cpu_table.py build/signoff/hatvane build/signoff/resonator`
+from signoff's run folders (a command testbench's own count of its
+simulations' CPU seconds; for the deck testbenches, oscillation and
+powerdown, the time from the run's start to its log, one single-threaded
+ngspice on a core of its own):
+
+| configuration | testbench | runs | CPU-minutes |
+|---|---|---|---|
+| hatvane | gain | 5 | 5.2 |
+| hatvane | noise | 5 | 7.2 |
+| hatvane | oscillation | 5 | 48.7 |
+| hatvane | oscillation_ratio | 5 | 4.8 |
+| hatvane | powerdown | 1 | 0.9 |
+| hatvane | stability | 5 | 3.6 |
+| hatvane | stage | 15 | 227.4 |
+| hatvane | tune | 5 | 6.2 |
+| hatvane | wakeup | 5 | 86.4 |
+| resonator | core_loop | 5 | 5.2 |
+| all | | | 395.6 |
+
+The whole `.ci/run` took 59.8 minutes on 8 cores and 405.2 CPU-minutes of
+user time (`time`); the rest of it is the tests, the layout, DRC, LVS,
+extraction and the two faults' runs. That is more than twice the budget of
+180 CPU-minutes (signoff/pending: ci_cpu_budget). The stage testbench's 15
+runs take 57% of the table's total: 743 to 904 CPU seconds each, search
+included, and 1905 s for mismatch sample 1, which stopped on a time step
+too small at 489 ns even at the 1 ns step and ran again at the tighter
+tolerance. The wake-up testbench runs three
+whole-stage transients of 1.1 to 1.2 us at each corner, and the
+oscillation deck two start-up runs of up to 2.6 us.
 
 ## 5. Crossed corners
 
@@ -226,8 +248,11 @@ corners are unchanged.
 Every row that the set runs was met. Two findings stand in
 signoff/pending: the ladder's tap error of 2.13 mV at fast MOS with slow
 passives misses its 2 mV block target, and the clock testbench's delay
-figures count edges from power-up, so at fs they compared edges a clock
-apart (the restart after a power-down took 33 ns at every crossed corner).
+figures count edges from power-up, so they compared the clock with a phase
+edge a clock later at five crossed corners (25.3 to 25.5 ns) and with the
+same clock at fs (0.34 ns); the skew between the phases (14 to 30 ps) and
+the restart after a power-down (33 ns at every crossed corner) do not
+depend on it.
 The lattice and prefilter testbenches read a fixed code 13, so their
 figures at crossed passives (up to 8.4 degrees of lattice phase) say
 nothing of the searched code; that is the open lattice_centring item. The
@@ -245,4 +270,5 @@ leave typical, as the whole bank of resistors does.
 | tests/ | pytest tests of the measurement code; tests/faults holds the planted faults |
 | signoff/ | configurations, locked limits and the pending list |
 | records/ | configurations of the records outside the check (crossed corners) |
+| scripts/ | the typical run's results table and the CPU-minutes per testbench of a whole check |
 | doc/ | design review, design failures and the layout plot |
