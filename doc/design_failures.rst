@@ -260,7 +260,7 @@ are from schematic simulations at the typical corner unless stated.
        xbench.code4 in runs that differed only in their options) is only
        the first unconverged node in its order, not the cause.
      - The largest step is 1 ns, the gear reference's step, which went
-       through the same run in 877 s. Still unmended: why a step cut to
+       through the same run (898 s for the whole testbench). Still unmended: why a step cut to
        3e-21 s cannot converge there. In the whole check one of fifteen
        stage runs (mismatch sample 1) still stopped, at 489 ns, 1 ns after
        a flash clock edge, and its retry took it to 1905 s.

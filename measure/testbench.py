@@ -15,11 +15,10 @@ EDGE = 100e-12
 FULL_SCALE = 0.4
 
 # Transient steps of the whole-stage runs. A 2.5 ns largest step agreed with
-# the 1 ns gear reference at every corner (make method-check) and cost about
-# 12% less, but it stopped on a time step too small in a quarter of the stage
-# runs, during the regeneration of several comparators at once, and the retry
-# at a tighter tolerance cost twice a whole run. At 1 ns the typical stage run
-# went through (877 s, against 2762 s with the retry at 2.5 ns).
+# the 1 ns gear reference at every corner but stopped on a time step too
+# small in a fifth of the stage runs, and the retry at a tighter tolerance
+# cost twice a whole run. At 1 ns the typical stage testbench took 898 CPU
+# seconds, against 2762 s with the retry at 2.5 ns.
 STEP = 0.25e-9
 LONGEST = 1e-9
 
