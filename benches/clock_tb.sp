@@ -28,10 +28,12 @@ cd  clkd  0  100f
 .tran 20p 600n
 
 * flash phase after clk rising, DAC phase after clk falling
-.meas tran clk_rise  when v(clk)=0.6  rise=4
-.meas tran clkf_rise when v(clkf)=0.6 rise=4
-.meas tran clk_fall  when v(clk)=0.6  fall=4
-.meas tran clkd_rise when v(clkd)=0.6 rise=4
+* Read a clock after the restart, because the restart flops power up unset
+* and the edges counted from t = 0 then pair with different clocks.
+.meas tran clk_rise  when v(clk)=0.6  rise=1 td=505n
+.meas tran clkf_rise when v(clkf)=0.6 rise=1 td=505n
+.meas tran clk_fall  when v(clk)=0.6  fall=1 td=505n
+.meas tran clkd_rise when v(clkd)=0.6 rise=1 td=505n
 .meas tran flash_delay_ns param='(clkf_rise - clk_rise) * 1e9'
 .meas tran dac_delay_ns   param='(clkd_rise - clk_fall) * 1e9'
 .meas tran phase_skew_ps  param='(clkd_rise - clk_fall - clkf_rise + clk_rise) * 1e12'

@@ -270,6 +270,12 @@ are from schematic simulations at the typical corner unless stated.
        decisions; a transient tolerance of 3 went through in 1053 s; a
        1 Gohm node shunt passed a stop at 63 ns but not the one at 1.19 us.
      - None adopted; the charge tolerance is rejected for its error.
+   * - The clock testbench gave a flash delay of 25.3 ns at most corners
+       and 0.34 ns at fs (crossed corners)
+     - It counted the fourth edge from t = 0, and the restart flops power
+       up unset, so the phases started a clock early or late.
+     - The delays are read on a clock after the restart (0.24 to 0.47 ns
+       at every corner).
 
 6. Calibration transconductor
 -----------------------------

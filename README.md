@@ -85,7 +85,8 @@ those of the nominal sample; their mismatch has not been run.
 | flash clock edge to 50% of the DAC current, less half a period | centred in the lattice | 0.369 ns | dac_delay |
 | input-path phase against the quantiser path at 10 MHz, code 13 | 0.8 deg | -0.02 deg (gain +0.06%) | lattice |
 | prefilter corner from a 321 ohm source, code 13 | 20 MHz +- 5% | 24.6 MHz | prefilter |
-| skew between the flash and DAC phases | 100 ps | 20 ps | clock |
+| clock edge to the flash phase, one clock after the restart | | 0.33 ns | clock |
+| skew between the flash and DAC phases | 100 ps | 21 ps | clock |
 | stagger of the calibration switches, at cal and after a wake-up | at least one clock | 48.1 ns, 58.0 ns | clock |
 | restart after power-down to the first flash phase | | 33.0 ns | clock |
 
@@ -245,14 +246,16 @@ corners are unchanged.
 | fast_hot at 1.14 V | -0.99% (code 26) | 80.4 / 93.2 deg | 8.21 uA | 1.04 mV | 0.99 ns, 1.43 mV | 0.32 ns |
 | slow_cold at 1.26 V | -1.11% (code 4) | 47.9 / 85.9 deg | 0.018 uA | 1.54 mV | 1.09 ns, 1.33 mV | 0.40 ns |
 
-Every row that the set runs was met. Two findings stand in
-signoff/pending: the ladder's tap error of 2.13 mV at fast MOS with slow
-passives misses its 2 mV block target, and the clock testbench's delay
-figures count edges from power-up, so they compared the clock with a phase
-edge a clock later at five crossed corners (25.3 to 25.5 ns) and with the
-same clock at fs (0.34 ns); the skew between the phases (14 to 30 ps) and
-the restart after a power-down (33 ns at every crossed corner) do not
-depend on it.
+Every row that the set runs was met. The ladder's tap error of 2.13 mV at
+fast MOS with slow passives misses its 2 mV block target and stands in
+signoff/pending. The clock testbench's delay figures counted edges from
+power-up, where the restart flops are unset, so they paired the clock with
+a phase edge a clock later at five crossed corners (25.3 to 25.5 ns) and
+with the same clock at fs (0.34 ns). The testbench now reads them on a
+clock after the restart: 0.24 to 0.47 ns over the locked and the four
+MOS and passive crossed corners (`signoff sim ... clock`, schematic), with
+the skew between the phases at 14 to 30 ps and the restart after a
+power-down at 33 ns everywhere.
 The lattice and prefilter testbenches read a fixed code 13, so their
 figures at crossed passives (up to 8.4 degrees of lattice phase) say
 nothing of the searched code; that is the open lattice_centring item. The
