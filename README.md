@@ -165,11 +165,12 @@ tolerance of 1e-4; the retry is printed, its first log is kept, and
 transients use a largest step of 1 ns, the gear reference's step. A 2.5 ns
 step was used before: against the 1 ns gear reference, full-length stage
 runs (`make method-check`, schematic) gave the figures below, but in the
-whole check a quarter of the stage runs at 2.5 ns stopped on a time step
-too small, 1 ns after a flash clock edge where several comparators flip at
-once, and their retry cost twice a whole run. At typical the stage
-testbench took 2762 CPU seconds with that retry and 898 s at 1 ns (`signoff
-sim signoff/hatvane.toml stage --corner typical --samples 0`, schematic);
+previous revision's whole check three of the fifteen stage runs at 2.5 ns
+stopped on a time step too small, 1 ns after a flash clock edge where
+several comparators flip at once, and each retry cost twice a whole run.
+At typical the stage testbench took 2762 CPU seconds with that retry and
+898 s at 1 ns with seeded operating points (`signoff sim
+signoff/hatvane.toml stage --corner typical --samples 0`, schematic);
 fast_cold took 875 s and slow_cold 1028 s at 1 ns, with no retry. The stage
 and noise testbenches start their operating point from the settled state
 of their own search, which saved about 100 s of gmin stepping in each.
