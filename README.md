@@ -224,9 +224,10 @@ extraction and the two faults' runs. That is more than twice the budget of
 runs take 57% of the table's total: 743 to 904 CPU seconds each, search
 included, and 1905 s for mismatch sample 1, which stopped on a time step
 too small at 489 ns even at the 1 ns step and ran again at the tighter
-tolerance. The wake-up testbench runs three
-whole-stage transients of 1.1 to 1.2 us at each corner, and the
-oscillation deck two start-up runs of up to 2.6 us.
+tolerance. The wake-up testbench runs three whole-stage transients of 1.1
+to 1.2 us at each corner, and the oscillation deck two start-up runs, each
+stopped 450 ns after the output reaches 90 mV, from an operating point
+that needs gmin stepping (about 60 s at typical).
 
 ## 5. Crossed corners
 
