@@ -263,7 +263,7 @@ are from schematic simulations at the typical corner unless stated.
        through the same run (898 s for the whole testbench). Still unmended: why a step cut to
        3e-21 s cannot converge there. In the whole check one of fifteen
        stage runs (mismatch sample 1) still stopped, at 489 ns, 1 ns after
-       a flash clock edge, and its retry took it to 1905 s.
+       a flash clock edge, and its retry took it to 1916 s.
    * - Candidate cures of that stop, each run once at typical
      - A charge tolerance of 1e-13 C went through in 579 s but moved the
        peak residue from 28.8% to 39.7% of full scale and 17 of 59 flash

@@ -237,7 +237,7 @@ its case stands in signoff/pending under the key named.
        seeded from each search's settled state, and a 1 ns largest step,
        which stops on a time step too small less often than 2.5 ns and so
        costs less. KLU and the trapezoidal method failed at slow_cold and
-       fast_cold. The whole check still took 405 CPU-minutes.
+       fast_cold. The whole check still took 404 CPU-minutes.
      - CPU time per testbench in the README (scripts/cpu_table.py over
        the whole check); open: ci_cpu_budget.
    * - 25

@@ -24,7 +24,7 @@ calibration holds every RC product of the signal path.
 ## 1. Results
 
 Every figure below comes from one whole check, `.ci/run` on a clean clone
-(`make check`: `signoff run signoff/hatvane.toml` on the schematic at
+of this revision (`make check`: `signoff run signoff/hatvane.toml` on the schematic at
 every corner and over ten fixed-seed mismatch samples of the stage, then
 `signoff run signoff/resonator.toml` on the drawn core), unless its line
 names another run. The stage testbenches simulate the schematic with
@@ -205,24 +205,24 @@ ngspice on a core of its own):
 
 | configuration | testbench | runs | CPU-minutes |
 |---|---|---|---|
-| hatvane | gain | 5 | 5.2 |
-| hatvane | noise | 5 | 7.2 |
-| hatvane | oscillation | 5 | 48.7 |
-| hatvane | oscillation_ratio | 5 | 4.8 |
-| hatvane | powerdown | 1 | 0.9 |
-| hatvane | stability | 5 | 3.6 |
-| hatvane | stage | 15 | 227.4 |
-| hatvane | tune | 5 | 6.2 |
-| hatvane | wakeup | 5 | 86.4 |
-| resonator | core_loop | 5 | 5.2 |
-| all | | | 395.6 |
+| hatvane | gain | 5 | 6.2 |
+| hatvane | noise | 5 | 6.4 |
+| hatvane | oscillation | 5 | 53.4 |
+| hatvane | oscillation_ratio | 5 | 6.1 |
+| hatvane | powerdown | 1 | 1.0 |
+| hatvane | stability | 5 | 3.4 |
+| hatvane | stage | 15 | 218.6 |
+| hatvane | tune | 5 | 6.1 |
+| hatvane | wakeup | 5 | 89.9 |
+| resonator | core_loop | 5 | 5.0 |
+| all | | | 396.1 |
 
-The whole `.ci/run` took 59.8 minutes on 8 cores and 405.2 CPU-minutes of
+The whole `.ci/run` took 60.8 minutes on 8 cores and 403.6 CPU-minutes of
 user time (`time`); the rest of it is the tests, the layout, DRC, LVS,
 extraction and the two faults' runs. That is more than twice the budget of
 180 CPU-minutes (signoff/pending: ci_cpu_budget). The stage testbench's 15
-runs take 57% of the table's total: 743 to 904 CPU seconds each, search
-included, and 1905 s for mismatch sample 1, which stopped on a time step
+runs take 55% of the table's total: 754 to 903 CPU seconds each, search
+included, and 1916 s for mismatch sample 1, which stopped on a time step
 too small at 489 ns even at the 1 ns step and ran again at the tighter
 tolerance. The wake-up testbench runs three whole-stage transients of 1.1
 to 1.2 us at each corner, and the oscillation deck two start-up runs, each
