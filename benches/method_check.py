@@ -19,8 +19,6 @@ import numpy  # noqa: E402
 
 from measure import bench, calibrate, ngspice, residue, testbench  # noqa: E402
 
-SETTLE, TONE_HZ = testbench.SETTLE, testbench.TONE_HZ
-
 # name: (options added after the header, largest time step)
 REFERENCE = ("gear", "method=gear klu=0 rshunt=1e12", 1e-9)
 STEPS = [("gear_klu", "method=gear klu=1", 1e-9), ("trap_klu", "method=trap klu=1", 1e-9),
@@ -33,7 +31,7 @@ PEAK_TOLERANCE = 1.0
 
 def transient(name, options, longest, code, amplitude, place, seeds):
     control = testbench.stage_control(f"{name}_wave.txt", longest)
-    body = "\n".join([testbench.stage(code, clock=True, tone=(amplitude, TONE_HZ, 0.0)), *seeds])
+    body = "\n".join([testbench.stage(code, clock=True, tone=(amplitude, testbench.TONE_HZ, 0.0)), *seeds])
     if options:
         body += f"\n.options {options}"
     before = ngspice.cpu_seconds()
@@ -47,12 +45,12 @@ def transient(name, options, longest, code, amplitude, place, seeds):
 def compare(reference, candidate):
     """Peak residue of each, the rms and largest output difference, and differing decisions."""
     wave, other = reference[0], candidate[0]
-    inside = wave["time"] >= SETTLE
+    inside = wave["time"] >= testbench.SETTLE
     moved = numpy.interp(wave["time"][inside], other["time"], other["vout"]) - wave["vout"][inside]
-    first = residue.decisions(wave, SETTLE, testbench.PERIOD)
-    second = residue.decisions(other, SETTLE, testbench.PERIOD)
+    first = residue.decisions(wave, testbench.SETTLE, testbench.PERIOD)
+    second = residue.decisions(other, testbench.SETTLE, testbench.PERIOD)
     differing = sum(a[1] != b[1] for a, b in zip(first, second)) + abs(len(first) - len(second))
-    found = [residue.summary(run[0], SETTLE, testbench.FULL_SCALE, testbench.PERIOD) for run in (reference, candidate)]
+    found = [residue.summary(run[0], testbench.SETTLE, testbench.FULL_SCALE, testbench.PERIOD) for run in (reference, candidate)]
     return {
         "peak_pct": (found[0]["peak_output_pct"], found[1]["peak_output_pct"]),
         "rms_mv": 1e3 * float(numpy.sqrt(numpy.mean(moved ** 2))),
@@ -66,7 +64,7 @@ def compare(reference, candidate):
 def check():
     code, trials, _, state = calibrate.calibrated()
     place = ngspice.folder()
-    amplitude = testbench.FULL_SCALE / calibrate.pin_ratio(code, TONE_HZ, place)
+    amplitude = testbench.FULL_SCALE / calibrate.pin_ratio(code, testbench.TONE_HZ, place)
     settings = [REFERENCE] + (STEPS if "--each" in sys.argv else []) + [SIGNOFF]
     seeds = calibrate.seeds(state, code)
     runs = {name: transient(name, options, longest, code, amplitude, place, seeds)

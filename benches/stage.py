@@ -9,24 +9,22 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from measure import bench, calibrate, ngspice, residue, testbench  # noqa: E402
 
-SETTLE, TONE_HZ = testbench.SETTLE, testbench.TONE_HZ
-
 
 def stage():
     code, trials, _, state = calibrate.calibrated()
     place = ngspice.folder()
-    amplitude = testbench.FULL_SCALE / calibrate.pin_ratio(code, TONE_HZ, place)
+    amplitude = testbench.FULL_SCALE / calibrate.pin_ratio(code, testbench.TONE_HZ, place)
     control = testbench.stage_control("stage_wave.txt")
     # The operating point starts from the searched code's settled state, which
     # is also the state at t = 0 (clock low, tone at zero); from the latch
     # nodesets alone it needed gmin stepping and about 100 s.
-    body = "\n".join([testbench.stage(code, clock=True, tone=(amplitude, TONE_HZ, 0.0)),
+    body = "\n".join([testbench.stage(code, clock=True, tone=(amplitude, testbench.TONE_HZ, 0.0)),
                       *calibrate.seeds(state, code)])
     values, _ = ngspice.run("stage", testbench.deck("stage at 0 dBFS", body, control), place, minutes=40)
     if "settled" not in values or "power_avg" not in values:
         raise ngspice.SimulationError("stage: the transient did not finish")
     wave = residue.read(place / "stage_wave.txt")
-    found = residue.summary(wave, SETTLE, testbench.FULL_SCALE, testbench.PERIOD)
+    found = residue.summary(wave, testbench.SETTLE, testbench.FULL_SCALE, testbench.PERIOD)
     return calibrate.report(code, trials) + [
         f"source_amplitude_v = {amplitude:.5f}",
         f"input_peak_pct = {found['input_peak_pct']:.3f}",

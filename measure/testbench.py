@@ -61,9 +61,9 @@ def stage(code, clock=True, pd="0", cal="0", tone=(0.0, 10e6, 0.0)):
     return "\n".join(lines)
 
 
-def transient(stop):
-    """The transient line of a whole-stage run."""
-    return f"tran {STEP:.3g} {stop:.6g} 0 {LONGEST:.3g}"
+def transient(stop, longest=None):
+    """The transient line of a whole-stage run, at the sign-off largest step unless another is given."""
+    return f"tran {STEP:.3g} {stop:.6g} 0 {LONGEST if longest is None else longest:.3g}"
 
 
 # The stage testbench's 0 dBFS run: the tone sits a quarter of the window's
@@ -77,10 +77,9 @@ TONE_HZ = 10e6 + 1 / (4 * WINDOW)
 def stage_control(wave, longest=None):
     """Control lines of the 0 dBFS run: average power after settling, and the waveform file."""
     stop = SETTLE + WINDOW
-    step = transient(stop) if longest is None else f"tran {STEP:.3g} {stop:.6g} 0 {longest:.3g}"
     return "\n".join([
         "save outp outn inp inn d0 d1 d2 d3 d4 d5 d6 d7 vdd vref ibias vdd#branch vref#branch vibias#branch xbench.clk",
-        step,
+        transient(stop, longest),
         "let vout = v(outp)-v(outn)",
         "let vin = v(inp)-v(inn)",
         "let power = -(i(vdd)*v(vdd)) - (i(vref)*v(vref)) + i(vibias)*v(ibias)",
