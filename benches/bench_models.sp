@@ -100,26 +100,26 @@ xload    outp outn code0 code1 code2 code3 code4 vrefb vbench vss  next_stage
 * comparators below zero at 1, the DAC latches of elements 0 to 3 at 1,
 * the calibration flops at 0, the clock's restart flops at 1 and the osc
 * comparator at 0.
-.nodeset v(xdut.q0)={vdd} v(xdut.xflash.qb0)=0 v(xdut.xdac.xelement0.xlatch.ma)={vdd} v(xdut.xdac.xelement0.xlatch.sa)=0
-.nodeset v(xdut.q1)={vdd} v(xdut.xflash.qb1)=0 v(xdut.xdac.xelement1.xlatch.ma)={vdd} v(xdut.xdac.xelement1.xlatch.sa)=0
-.nodeset v(xdut.q2)={vdd} v(xdut.xflash.qb2)=0 v(xdut.xdac.xelement2.xlatch.ma)={vdd} v(xdut.xdac.xelement2.xlatch.sa)=0
-.nodeset v(xdut.q3)={vdd} v(xdut.xflash.qb3)=0 v(xdut.xdac.xelement3.xlatch.ma)={vdd} v(xdut.xdac.xelement3.xlatch.sa)=0
-.nodeset v(xdut.q4)=0 v(xdut.xflash.qb4)={vdd} v(xdut.xdac.xelement4.xlatch.ma)=0 v(xdut.xdac.xelement4.xlatch.sa)={vdd}
-.nodeset v(xdut.q5)=0 v(xdut.xflash.qb5)={vdd} v(xdut.xdac.xelement5.xlatch.ma)=0 v(xdut.xdac.xelement5.xlatch.sa)={vdd}
-.nodeset v(xdut.q6)=0 v(xdut.xflash.qb6)={vdd} v(xdut.xdac.xelement6.xlatch.ma)=0 v(xdut.xdac.xelement6.xlatch.sa)={vdd}
-.nodeset v(xdut.q7)=0 v(xdut.xflash.qb7)={vdd} v(xdut.xdac.xelement7.xlatch.ma)=0 v(xdut.xdac.xelement7.xlatch.sa)={vdd}
+.nodeset v(xdut.q0)={vdd} v(xdut.xflash.qb0)=0 v(xdut.xdac.xelement0.mem)={vdd} v(xdut.xdac.xelement0.holdb)=0
+.nodeset v(xdut.q1)={vdd} v(xdut.xflash.qb1)=0 v(xdut.xdac.xelement1.mem)={vdd} v(xdut.xdac.xelement1.holdb)=0
+.nodeset v(xdut.q2)={vdd} v(xdut.xflash.qb2)=0 v(xdut.xdac.xelement2.mem)={vdd} v(xdut.xdac.xelement2.holdb)=0
+.nodeset v(xdut.q3)={vdd} v(xdut.xflash.qb3)=0 v(xdut.xdac.xelement3.mem)={vdd} v(xdut.xdac.xelement3.holdb)=0
+.nodeset v(xdut.q4)=0 v(xdut.xflash.qb4)={vdd} v(xdut.xdac.xelement4.mem)=0 v(xdut.xdac.xelement4.holdb)={vdd}
+.nodeset v(xdut.q5)=0 v(xdut.xflash.qb5)={vdd} v(xdut.xdac.xelement5.mem)=0 v(xdut.xdac.xelement5.holdb)={vdd}
+.nodeset v(xdut.q6)=0 v(xdut.xflash.qb6)={vdd} v(xdut.xdac.xelement6.mem)=0 v(xdut.xdac.xelement6.holdb)={vdd}
+.nodeset v(xdut.q7)=0 v(xdut.xflash.qb7)={vdd} v(xdut.xdac.xelement7.mem)=0 v(xdut.xdac.xelement7.holdb)={vdd}
 .nodeset v(osc)=0 v(xdut.oscb)={vdd} v(xdut.xclock.xcf1.ma)=0 v(xdut.xclock.xcf1.sa)={vdd}
 .nodeset v(xdut.xclock.xcf2.ma)=0 v(xdut.xclock.xcf2.sa)={vdd}
 .nodeset v(xdut.xclock.xrs1.ma)={vdd} v(xdut.xclock.xrs1.sa)=0 v(xdut.xclock.xrs2.ma)={vdd} v(xdut.xclock.xrs2.sa)=0
 .nodeset v(xdut.xclock.xrs3.ma)={vdd} v(xdut.xclock.xrs3.sa)=0
-.ic v(xdut.q0)={vdd} v(xdut.xflash.qb0)=0 v(xdut.xdac.xelement0.xlatch.ma)={vdd} v(xdut.xdac.xelement0.xlatch.sa)=0
-.ic v(xdut.q1)={vdd} v(xdut.xflash.qb1)=0 v(xdut.xdac.xelement1.xlatch.ma)={vdd} v(xdut.xdac.xelement1.xlatch.sa)=0
-.ic v(xdut.q2)={vdd} v(xdut.xflash.qb2)=0 v(xdut.xdac.xelement2.xlatch.ma)={vdd} v(xdut.xdac.xelement2.xlatch.sa)=0
-.ic v(xdut.q3)={vdd} v(xdut.xflash.qb3)=0 v(xdut.xdac.xelement3.xlatch.ma)={vdd} v(xdut.xdac.xelement3.xlatch.sa)=0
-.ic v(xdut.q4)=0 v(xdut.xflash.qb4)={vdd} v(xdut.xdac.xelement4.xlatch.ma)=0 v(xdut.xdac.xelement4.xlatch.sa)={vdd}
-.ic v(xdut.q5)=0 v(xdut.xflash.qb5)={vdd} v(xdut.xdac.xelement5.xlatch.ma)=0 v(xdut.xdac.xelement5.xlatch.sa)={vdd}
-.ic v(xdut.q6)=0 v(xdut.xflash.qb6)={vdd} v(xdut.xdac.xelement6.xlatch.ma)=0 v(xdut.xdac.xelement6.xlatch.sa)={vdd}
-.ic v(xdut.q7)=0 v(xdut.xflash.qb7)={vdd} v(xdut.xdac.xelement7.xlatch.ma)=0 v(xdut.xdac.xelement7.xlatch.sa)={vdd}
+.ic v(xdut.q0)={vdd} v(xdut.xflash.qb0)=0 v(xdut.xdac.xelement0.mem)={vdd} v(xdut.xdac.xelement0.holdb)=0
+.ic v(xdut.q1)={vdd} v(xdut.xflash.qb1)=0 v(xdut.xdac.xelement1.mem)={vdd} v(xdut.xdac.xelement1.holdb)=0
+.ic v(xdut.q2)={vdd} v(xdut.xflash.qb2)=0 v(xdut.xdac.xelement2.mem)={vdd} v(xdut.xdac.xelement2.holdb)=0
+.ic v(xdut.q3)={vdd} v(xdut.xflash.qb3)=0 v(xdut.xdac.xelement3.mem)={vdd} v(xdut.xdac.xelement3.holdb)=0
+.ic v(xdut.q4)=0 v(xdut.xflash.qb4)={vdd} v(xdut.xdac.xelement4.mem)=0 v(xdut.xdac.xelement4.holdb)={vdd}
+.ic v(xdut.q5)=0 v(xdut.xflash.qb5)={vdd} v(xdut.xdac.xelement5.mem)=0 v(xdut.xdac.xelement5.holdb)={vdd}
+.ic v(xdut.q6)=0 v(xdut.xflash.qb6)={vdd} v(xdut.xdac.xelement6.mem)=0 v(xdut.xdac.xelement6.holdb)={vdd}
+.ic v(xdut.q7)=0 v(xdut.xflash.qb7)={vdd} v(xdut.xdac.xelement7.mem)=0 v(xdut.xdac.xelement7.holdb)={vdd}
 .ic v(osc)=0 v(xdut.oscb)={vdd} v(xdut.xclock.xcf1.ma)=0 v(xdut.xclock.xcf1.sa)={vdd}
 .ic v(xdut.xclock.xcf2.ma)=0 v(xdut.xclock.xcf2.sa)={vdd}
 .ic v(xdut.xclock.xrs1.ma)={vdd} v(xdut.xclock.xrs1.sa)=0 v(xdut.xclock.xrs2.ma)={vdd} v(xdut.xclock.xrs2.sa)=0

@@ -40,7 +40,7 @@ cthp    thp    0    1p
 cthn    thn    0    1p
 
 * device under test, loaded by a DAC element latch input
-xdut    inp inn thp thn clk out outb vdd 0  comparator
+xdut    inp inn thp thn clk vdd vdd out outb vdd 0  comparator
 xload   out outl vdd 0  inverter
 
 .options method=gear reltol=1e-4

@@ -24,8 +24,10 @@ xpdb    pd0    pdb   vdd  0  inverter
 xpd     pdb    pd    vdd  0  inverter
 
 * thermometer walk, one more element each cycle
+* Each code changes 1 ns after clkd falls, as a flash decision does, because
+* the element's latch is open while clkd is high.
 .param tstep=25n
-.param tfirst=22.5n
+.param tfirst=23.5n
 vq0  s0  0  pwl(0 0 {tfirst+0*tstep} 0 {tfirst+0*tstep+100p} {vdd})
 vq1  s1  0  pwl(0 0 {tfirst+1*tstep} 0 {tfirst+1*tstep+100p} {vdd})
 vq2  s2  0  pwl(0 0 {tfirst+2*tstep} 0 {tfirst+2*tstep+100p} {vdd})

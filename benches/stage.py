@@ -25,7 +25,7 @@ def stage():
         raise ngspice.SimulationError("stage: the transient did not finish")
     wave = residue.read(place / "stage_wave.txt")
     found = residue.summary(wave, testbench.SETTLE, testbench.FULL_SCALE, testbench.PERIOD)
-    return calibrate.report(code, trials) + [
+    lines = calibrate.report(code, trials) + [
         f"source_amplitude_v = {amplitude:.5f}",
         f"input_peak_pct = {found['input_peak_pct']:.3f}",
         f"peak_output_pct = {found['peak_output_pct']:.3f}",
@@ -33,6 +33,11 @@ def stage():
         f"flash_code_errors = {found['code_errors']}",
         f"power_mw = {values['power_avg'][0] * 1e3:.4f}",
     ]
+    reasons = residue.judge(found)
+    if reasons:
+        print("\n".join(lines))
+        raise residue.ReadingError("the run does not stand: " + "; ".join(reasons))
+    return lines
 
 
 if __name__ == "__main__":

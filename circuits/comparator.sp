@@ -3,7 +3,7 @@
 * ============================================================================
 .include logic.sp
 
-.subckt comparator inp inn thp thn clk out outb vdd vss
+.subckt comparator inp inn thp thn clk preb clrb out outb vdd vss
 
 * clock driver
 xmckp   clkb  clk   vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
@@ -42,6 +42,8 @@ xbufl   outl  setb    vdd  vss  inverter
 xbufr   outr  clearb  vdd  vss  inverter
 
 * SR latch, holds through reset
-xhold   setb    outb  out   vdd  vss  nand2
-xholdb  clearb  out   outb  vdd  vss  nand2
+* preb and clrb set and clear it in power-down, where the clock stays low and
+* setb and clearb are both high.
+xhold   setb    outb  preb  out   vdd  vss  nand3
+xholdb  clearb  out   clrb  outb  vdd  vss  nand3
 .ends comparator

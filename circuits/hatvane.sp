@@ -29,7 +29,7 @@ xpre    lp ln xp xn code0 code1 code2 code3 code4 vdd vss                prefilt
 xres    xp xn outp outn code0 code1 code2 code3 code4 cal_a cal_b vcm ibn pdi vdd vss  resonator
 
 * oscillation sign for the calibration
-xosc    outp outn vcm vcm clkf osc oscb vdd vss                          comparator
+xosc    outp outn vcm vcm clkf vdd vdd osc oscb vdd vss                  comparator
 
 * wire loads
 xwxp    xp    vss  cparasitic  c=80f   $ summing node, nine branches meet, estimate

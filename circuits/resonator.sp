@@ -8,6 +8,19 @@
 
 xcore  vgp vgn ap an outp outn code0 code1 code2 code3 code4 vcm ibn pd vdd vss  resonator_core
 
+* power-down discharge
+* With the OTA off, the biquad's capacitors keep a few millivolts of
+* differential charge for hundreds of nanoseconds, which a wake-up would
+* have to settle out. Each differential pair of core nodes is shorted while
+* pd is high.
+xpdb   pd     pdb   vdd  vss  inverter
+xsho_n outp   pd    outn  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ 2 kohm pair, ns against the pF banks
+xsho_p outp   pdb   outn  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
+xsha_n ap     pd    an    vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
+xsha_p ap     pdb   an    vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
+xshv_n vgp    pd    vgn   vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
+xshv_p vgp    pdb   vgn   vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
+
 * Wire loads of the core's nets, estimate. The drawn core has none of its own;
 * the schematic stage keeps these until the stage simulates the extracted core.
 xwvp   vgp   vss  cparasitic  c=30f

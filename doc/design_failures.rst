@@ -39,6 +39,23 @@ are from schematic simulations at the typical corner unless stated.
    * - Decision time read as -24 ns
      - The measure counted its target crossings from time zero.
      - The target crossing is taken after a delay.
+   * - The DAC element weights read 100% wrong once the flip-flop became
+       a latch open while clkd is high
+     - The element testbench changed each code on the falling clkd edge,
+       where a rising-edge flop does not look but the latch closes.
+     - The codes change 1 ns after clkd falls, as flash decisions do
+       (0.002% weight error).
+   * - The latch passed a rising code 207 ps after clkd, and the DAC delay
+       grew from 0.369 to 0.488 ns
+     - clkdb came from a small inverter loaded by eight transmission gates,
+       and the NMOS half alone passes a rising input slowly.
+     - A 8 um/4 um inverter makes clkdb (0.435 ns with break-before-make).
+   * - The decode gates gave the p side no break before make: the gates of
+       its two switches crossed mid-supply 11 ps apart
+     - The NOR that turns the NMOS switch on drove 9 fF from a 1 um stack as
+       fast as the NAND lifted the 24 um PMOS switch's gate.
+     - The NOR's series PMOS are drawn at 0.3 um length: 76 ps between the
+       PMOS turning off and the NMOS turning on.
 
 2. Input path and banks
 -----------------------

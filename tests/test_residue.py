@@ -83,3 +83,31 @@ def test_still_clock_and_garbled_file_fail(tmp_path):
     (tmp_path / "wave.txt").write_text("0 1 0 2\n")
     with pytest.raises(ReadingError, match="columns"):
         residue.read(tmp_path / "wave.txt")
+
+
+def test_clean_full_scale_run_stands():
+    found = residue.summary(flash_wave(0.4), 100e-9, 0.4, PERIOD)
+    assert residue.judge(found) == []
+
+
+def test_input_short_of_full_scale_fails():
+    found = residue.summary(flash_wave(0.39), 100e-9, 0.4, PERIOD)
+    reasons = residue.judge(found)
+    assert len(reasons) == 1 and "97.5" in reasons[0]
+    half = residue.summary(flash_wave(0.2), 100e-9, 0.4, PERIOD)
+    assert any("input peaks" in reason for reason in residue.judge(half))
+    assert any("levels" in reason for reason in residue.judge(half))
+
+
+def test_missing_level_and_wrong_decision_fail():
+    cycle = clear_cycle()
+    wrong = residue.summary(flash_wave(0.4, error_cycle=cycle), 100e-9, 0.4, PERIOD)
+    assert residue.judge(wrong) == ["1 flash decisions clear of a threshold were wrong"]
+    few = {"input_peak_pct": 100.0, "levels_seen": 8, "code_errors": 0}
+    assert residue.judge(few) == ["8 of the nine flash levels were seen"]
+
+
+def test_garbled_summary_fails():
+    assert residue.judge({"input_peak_pct": float("nan"), "levels_seen": 9, "code_errors": 0})
+    with pytest.raises(KeyError):
+        residue.judge({"input_peak_pct": 100.0, "levels_seen": 9})
