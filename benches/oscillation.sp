@@ -35,6 +35,12 @@ xbench emfp emfn clk_in pd_in cal_in code0_in code1_in code2_in code3_in code4_i
 * condition needs because that condition cannot take an expression.
 bswing  swing   0  v=abs(v(outp)-v(outn))
 
+* operating point
+* Both operating points go straight to source stepping. Plain Newton from
+* zero diverges on the logic, and gmin stepping spent up to two minutes
+* before it failed or found the same solution.
+.options noopiter gminsteps=0
+
 .control
 save outp outn osc cal_in swing xbench.xdut.xp xbench.xdut.xn
 let worst = 0
