@@ -307,6 +307,17 @@ are from schematic simulations at the typical corner unless stated.
    * - An operating point of the whole stage took about 60 s
      - gmin stepping failed before source stepping found it.
      - gminsteps=0 in the ratio testbench (about 7 s).
+   * - The start-up testbench still spent 12 to 110 s on each of its two
+       operating points, in gmin stepping that failed at typical, slow_cold
+       and fast_cold
+     - Plain Newton from zero diverges on the stage's logic. Seeds on the
+       stage's own nets, the comparators, the resonator and the bias did
+       not stop that. Only seeds inside the DAC elements and the clock's
+       flops did.
+     - The deck skips the first Newton pass and gmin stepping (noopiter,
+       gminsteps=0). Source stepping takes 3 to 7 s and finds the
+       solution that gmin stepping found, within 0.15 mV (operating-point
+       copies of the deck at the five corners, schematic).
    * - The loop gain fell to 0.82 after the OTA's bias units were widened
      - The transconductor's bias PMOS still had the old 4 um unit, so it
        mirrored a quarter of ibn.

@@ -226,8 +226,11 @@ included, and 1916 s for mismatch sample 1, which stopped on a time step
 too small at 489 ns even at the 1 ns step and ran again at the tighter
 tolerance. The wake-up testbench runs three whole-stage transients of 1.1
 to 1.2 us at each corner, and the oscillation deck two start-up runs, each
-stopped 450 ns after the output reaches 90 mV, from an operating point
-that needs gmin stepping (about 60 s at typical).
+stopped 450 ns after the output reaches 90 mV. In that check each of its
+operating points took about 60 s of gmin stepping at typical. The deck
+now goes straight to source stepping, and its typical run takes 480 CPU
+seconds against 659 s before (`signoff sim signoff/hatvane.toml
+oscillation --corner typical`, schematic).
 
 ## 5. Crossed corners
 
