@@ -73,10 +73,11 @@ xgn    vss inn vss vdd sg13_lv_pmos w=16u l=0.5u ng=16
 * ----------------------------------------------------------------------------
 * Stage in its bench
 * ----------------------------------------------------------------------------
-* The stage fed from the transducer, the bias mirror and the pin drivers, and
-* loaded by the next stage's input network on the bench supplies. The bias
-* mirror's output leaves and re-enters as ibias_source and ibias, so that a
-* deck can measure the pin current between them.
+* The stage fed from the transducer, the bias mirror and the pin drivers, its
+* reference through 10 ohm with 100 pF at the pin, and loaded by the next
+* stage's input network on the bench supplies. The bias mirror's output
+* leaves and re-enters as ibias_source and ibias, so that a deck can measure
+* the pin current between them.
 .subckt stage_bench emfp emfn clk_in pd_in cal_in code0_in code1_in code2_in code3_in code4_in
 + inp inn outp outn osc d0 d1 d2 d3 d4 d5 d6 d7 ibias_source ibias vdd vref vbench vrefb vss
 xsource  emfp emfn inp inn vss                     transducer
@@ -90,7 +91,11 @@ xcode2   code2_in code2  vbench vss                driver
 xcode3   code3_in code3  vbench vss                driver
 xcode4   code4_in code4  vbench vss                driver
 xdut     inp inn outp outn d7 d6 d5 d4 d3 d2 d1 d0 clk pd code4 code3 code2 code1 code0
-+        cal osc vref ibias vdd vss                hatvane
++        cal osc vrefpin ibias vdd vss             hatvane
+
+* reference pin, through the package and its decoupling
+rref     vref     vrefpin  10
+cref     vrefpin  vss      100p
 xload    outp outn code0 code1 code2 code3 code4 vrefb vbench vss  next_stage
 
 * Power-up state of every latch
