@@ -108,10 +108,10 @@ xload    outp outn code0 code1 code2 code3 code4 vrefb vbench vss  next_stage
 .nodeset v(xdut.q5)=0 v(xdut.xflash.qb5)={vdd} v(xdut.xdac.xelement5.xlatch.ma)=0 v(xdut.xdac.xelement5.xlatch.sa)={vdd}
 .nodeset v(xdut.q6)=0 v(xdut.xflash.qb6)={vdd} v(xdut.xdac.xelement6.xlatch.ma)=0 v(xdut.xdac.xelement6.xlatch.sa)={vdd}
 .nodeset v(xdut.q7)=0 v(xdut.xflash.qb7)={vdd} v(xdut.xdac.xelement7.xlatch.ma)=0 v(xdut.xdac.xelement7.xlatch.sa)={vdd}
-.nodeset v(osc)=0 v(xdut.oscb)={vdd} v(xdut.xclock.xcf1.ma)=0 v(xdut.xclock.xcf1.sa)={vdd}
-.nodeset v(xdut.xclock.xcf2.ma)=0 v(xdut.xclock.xcf2.sa)={vdd}
-.nodeset v(xdut.xclock.xrs1.ma)={vdd} v(xdut.xclock.xrs1.sa)=0 v(xdut.xclock.xrs2.ma)={vdd} v(xdut.xclock.xrs2.sa)=0
-.nodeset v(xdut.xclock.xrs3.ma)={vdd} v(xdut.xclock.xrs3.sa)=0
+.nodeset v(osc)=0 v(xdut.oscb)={vdd} v(xdut.xclock.xcal1_m.a)=0 v(xdut.xclock.xcal1_s.a)={vdd}
+.nodeset v(xdut.xclock.xcal2_m.a)=0 v(xdut.xclock.xcal2_s.a)={vdd}
+.nodeset v(xdut.xclock.ready_m)={vdd} v(xdut.xclock.xready.a)=0 v(xdut.xclock.xrunf.a)={vdd}
+.nodeset v(xdut.xclock.xrund.a)=0
 .ic v(xdut.q0)={vdd} v(xdut.xflash.qb0)=0 v(xdut.xdac.xelement0.xlatch.ma)={vdd} v(xdut.xdac.xelement0.xlatch.sa)=0
 .ic v(xdut.q1)={vdd} v(xdut.xflash.qb1)=0 v(xdut.xdac.xelement1.xlatch.ma)={vdd} v(xdut.xdac.xelement1.xlatch.sa)=0
 .ic v(xdut.q2)={vdd} v(xdut.xflash.qb2)=0 v(xdut.xdac.xelement2.xlatch.ma)={vdd} v(xdut.xdac.xelement2.xlatch.sa)=0
@@ -120,8 +120,8 @@ xload    outp outn code0 code1 code2 code3 code4 vrefb vbench vss  next_stage
 .ic v(xdut.q5)=0 v(xdut.xflash.qb5)={vdd} v(xdut.xdac.xelement5.xlatch.ma)=0 v(xdut.xdac.xelement5.xlatch.sa)={vdd}
 .ic v(xdut.q6)=0 v(xdut.xflash.qb6)={vdd} v(xdut.xdac.xelement6.xlatch.ma)=0 v(xdut.xdac.xelement6.xlatch.sa)={vdd}
 .ic v(xdut.q7)=0 v(xdut.xflash.qb7)={vdd} v(xdut.xdac.xelement7.xlatch.ma)=0 v(xdut.xdac.xelement7.xlatch.sa)={vdd}
-.ic v(osc)=0 v(xdut.oscb)={vdd} v(xdut.xclock.xcf1.ma)=0 v(xdut.xclock.xcf1.sa)={vdd}
-.ic v(xdut.xclock.xcf2.ma)=0 v(xdut.xclock.xcf2.sa)={vdd}
-.ic v(xdut.xclock.xrs1.ma)={vdd} v(xdut.xclock.xrs1.sa)=0 v(xdut.xclock.xrs2.ma)={vdd} v(xdut.xclock.xrs2.sa)=0
-.ic v(xdut.xclock.xrs3.ma)={vdd} v(xdut.xclock.xrs3.sa)=0
+.ic v(osc)=0 v(xdut.oscb)={vdd} v(xdut.xclock.xcal1_m.a)=0 v(xdut.xclock.xcal1_s.a)={vdd}
+.ic v(xdut.xclock.xcal2_m.a)=0 v(xdut.xclock.xcal2_s.a)={vdd}
+.ic v(xdut.xclock.ready_m)={vdd} v(xdut.xclock.xready.a)=0 v(xdut.xclock.xrunf.a)={vdd}
+.ic v(xdut.xclock.xrund.a)=0
 .ends stage_bench
