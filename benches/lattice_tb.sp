@@ -7,8 +7,9 @@ lattice input-path phase bench
 .include ../circuits/lattice.sp
 .include ../circuits/prefilter.sp
 
+* td is the dac_delay testbench's flash edge to DAC current, at typical
 .param code = 13
-.param td   = 0.36n
+.param td   = 0.43n
 
 * supplies
 vdd  vdd 0  dc {vdd}

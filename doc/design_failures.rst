@@ -287,6 +287,23 @@ are from schematic simulations at the typical corner unless stated.
        decisions; a transient tolerance of 3 went through in 1053 s; a
        1 Gohm node shunt passed a stop at 63 ns but not the one at 1.19 us.
      - None adopted; the charge tolerance is rejected for its error.
+   * - The whole-stage transient cost 124 CPU seconds for 300 ns at
+       typical, 15.5 ms a Newton iteration, 4.4 iterations a time point
+     - perf showed 67% of the time in the PSP model and its maths library,
+       so the cost follows the MOS count. 80% of the time points sit in
+       the bursts after the clock edges, one per gate that switches in
+       turn.
+     - The DAC's flip-flops became latches with shared phases and direct
+       switch decode (448 to 276 MOS) and the clock block's flops became
+       latches (190 to 109 MOS). The same 300 ns took 106 s with the DAC
+       change alone (6533 iterations against 7041, the same 1590 time
+       points), and the clock change alone took a whole typical stage run
+       from 871 to 726 s (two runs at once under the same load).
+   * - The trapezoidal method with KLU stopped on a time step too small
+       after the logic change, at 513 ns at typical and at 64 ns at
+       slow_cold (method check, schematic)
+     - Not analysed. The gear reference went through at all five corners.
+     - Rejected; the sign-off stays on gear with the sparse solver.
    * - The clock testbench gave a flash delay of 25.3 ns at most corners
        and 0.34 ns at fs (crossed corners)
      - It counted the fourth edge from t = 0, and the restart flops power

@@ -78,16 +78,16 @@ those of the nominal sample; their mismatch has not been run.
 | block figure | target | typical, schematic | testbench |
 |---|---|---|---|
 | comparator offset, nominal sample | sigma at most 6 mV | -0.28 mV | comparator |
-| comparator decision time at 1 mV | 5 ns | 1.07 ns | comparator |
+| comparator decision time at 1 mV | 5 ns | 1.10 ns | comparator |
 | comparator kickback at the input | 2 mV | 1.37 mV | comparator |
 | ladder tap error, 99 uA from vref | 2 mV | 1.32 mV | ladder |
 | DAC element weight error, nominal sample | sigma at most 0.3% | 0.002% | dac_element |
-| flash clock edge to 50% of the DAC current, less half a period | centred in the lattice | 0.369 ns | dac_delay |
-| input-path phase against the quantiser path at 10 MHz, code 13 | 0.8 deg | -0.02 deg (gain +0.06%) | lattice |
+| flash clock edge to 50% of the DAC current, less half a period | centred in the lattice | 0.430 ns | dac_delay |
+| input-path phase against the quantiser path at 10 MHz, code 13, against the DAC delay above | 0.8 deg | 0.23 deg (gain +0.06%) | lattice |
 | prefilter corner from a 321 ohm source, code 13 | 20 MHz +- 5% | 24.6 MHz | prefilter |
-| clock edge to the flash phase, one clock after the restart | | 0.33 ns | clock |
-| skew between the flash and DAC phases | 100 ps | 21 ps | clock |
-| stagger of the calibration switches, at cal and after a wake-up | at least one clock | 48.1 ns, 58.0 ns | clock |
+| clock edge to the flash phase, one clock after the restart | | 0.34 ns | clock |
+| skew between the flash and DAC phases | 100 ps | 26 ps | clock |
+| stagger of the calibration switches, at cal and after a wake-up | at least one clock | 47.9 ns, 57.8 ns | clock |
 | restart after power-down to the first flash phase | | 33.0 ns | clock |
 
 ## 2. Use
