@@ -182,11 +182,13 @@ its case stands in signoff/pending under the key named.
    * - 17
      - The DAC kept its last code through power-down.
      - high
-     - Reset of the flash and DAC latches to mid-scale in power-down. Open:
-       built and then taken back out, because with the bench loads of finding
-       26 the whole check took 734 CPU-minutes (signoff/pending,
-       flash_dac_reset).
-     - Open: flash_dac_reset.
+     - The comparators' SR latches and the DAC latches are set or cleared
+       to mid-scale in power-down, and the resonator's differential nodes
+       are shorted. The DAC latch is a latch open while clkd is high, so it
+       needs no reset of its own clock.
+     - Power-down and stage testbenches at every corner; the wake-up
+       testbench still enters power-down from a quiet input (open:
+       wakeup_from_full_scale).
    * - 18
      - peak_error cannot fail on the interim search.
      - high
@@ -217,18 +219,16 @@ its case stands in signoff/pending under the key named.
      - The wake-up measure passed a stage that never powered down.
      - medium
      - The figure is void unless the output before the release is below 10% of
-       the steady-state amplitude. Open: built and then taken back out, because
-       with the bench loads of finding 26 the whole check took 734 CPU-minutes
-       (signoff/pending, flash_dac_reset).
-     - Open: flash_dac_reset.
+       the steady-state amplitude. Built once and taken back out with the rest
+       of that work, for its cost.
+     - Open: wakeup_from_full_scale.
    * - 23
      - The stage testbench did not judge its own stimulus.
      - medium
      - The bench fails unless the input reaches full scale, all nine levels are
-       seen and no clear decision is wrong. Open: built and then taken back
-       out, because with the bench loads of finding 26 the whole check took 734
-       CPU-minutes (signoff/pending, flash_dac_reset).
-     - Open: flash_dac_reset. The stage testbench prints the three figures.
+       seen and no clear decision is wrong.
+     - Stage testbench at every corner and sample; measurement tests of the
+       judgement (tests/test_residue.py).
    * - 24
      - The whole check cost 370 CPU-minutes.
      - high
@@ -243,20 +243,17 @@ its case stands in signoff/pending under the key named.
    * - 25
      - Comparator offset under mismatch was never run.
      - medium
-     - Testbenches with many separate comparator and DAC element instances in
-       one deck. Open: built and then taken back out, because with the bench
-       loads of finding 26 the whole check took 734 CPU-minutes
-       (signoff/pending, flash_dac_reset).
-     - Open: flash_dac_reset.
+     - Testbenches with many separate comparator and DAC element instances
+       in one deck were built once and taken back out with the rest of that
+       work, for their cost.
+     - Open: comparator_dac_mismatch.
    * - 26
      - The next stage's comparators and the reference's impedance were left
        out of the benches.
      - medium
-     - vref through 10 ohm with 100 pF, and a clocked next-stage flash as the
-       load. Open: built and then taken back out, because with the bench loads
-       of finding 26 the whole check took 734 CPU-minutes (signoff/pending,
-       flash_dac_reset).
-     - Open: flash_dac_reset.
+     - vref through 10 ohm with 100 pF at the pin (bench models). The
+       clocked next-stage flash is not in the load yet.
+     - Every stage testbench; open: next_stage_flash_load.
    * - 27
      - The stiff retry was silent and doubled a run.
      - low
@@ -281,11 +278,11 @@ its case stands in signoff/pending under the key named.
    * - 30
      - The first DAC edge after wake-up could latch an old flash code.
      - high
-     - The flash's output latches forced to mid-scale in power-down. Open:
-       built and then taken back out, because with the bench loads of finding
-       26 the whole check took 734 CPU-minutes (signoff/pending,
-       flash_dac_reset).
-     - Open: flash_dac_reset.
+     - The flash's output latches are forced to mid-scale in power-down,
+       and the DAC latch first opens in the clock low phase after the
+       restart's first flash phase, so it passes a fresh decision.
+     - Clock testbench (restart figures); the wake-up testbench's releases
+       with the clock high are open (wakeup_from_full_scale).
    * - 31
      - A growing oscillation runs low.
      - medium

@@ -138,8 +138,8 @@ yet, and the limit stands in signoff/pending.
 Each row testbench drives the stage through the bench models of
 benches/bench_models.sp: the transducer (0.6 V common mode, 50 ohm noiseless
 and 2 pF a side), a PMOS mirror into ibias, two-inverter drivers with 100 ps
-edges on every digital pin, and a copy of the next stage's input network as
-the load. Testbenches that need a bank code run the calibration's search
+edges on every digital pin, the reference through 10 ohm with 100 pF at the
+pin, and a copy of the next stage's input network as the load. Testbenches that need a bank code run the calibration's search
 first (measure/search.py, measure/calibrate.py): most significant bit first,
 target count 259, half the bank's largest step (2.08%) above 256, with
 trial frequencies taken from the peak of the stage's response in AC runs,
