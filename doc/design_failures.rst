@@ -417,7 +417,8 @@ are from schematic simulations at the typical corner unless stated.
 These failures were met while building the reset of the flash and DAC
 latches, the wake-up from full scale and the clocked next-stage load. That
 work was taken back out of the design, because with it the whole check took
-734 CPU-minutes, and it stays in the history.
+734 CPU-minutes, and it stays in the history. The reset came back later on
+latches with fewer transistors (section 1), without the testbench loads.
 
 .. list-table::
    :header-rows: 1
