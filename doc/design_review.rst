@@ -186,7 +186,8 @@ its case stands in signoff/pending under the key named.
        built and then taken back out, because with the bench loads of finding
        26 the whole check took 734 CPU-minutes (signoff/pending,
        flash_dac_reset).
-     - Open: flash_dac_reset.
+     - wakeup.settle_ns, entered from full scale with the DAC at an end
+       code: 535.25 ns at typical without the reset (hatvane:spec:wakeup).
    * - 18
      - peak_error cannot fail on the interim search.
      - high
@@ -216,11 +217,10 @@ its case stands in signoff/pending under the key named.
    * - 22
      - The wake-up measure passed a stage that never powered down.
      - medium
-     - The figure is void unless the output before the release is below 10% of
-       the steady-state amplitude. Open: built and then taken back out, because
-       with the bench loads of finding 26 the whole check took 734 CPU-minutes
-       (signoff/pending, flash_dac_reset).
-     - Open: flash_dac_reset.
+     - The figure is void unless the output over the tone period before the
+       release is below 10% of the steady-state amplitude.
+     - wakeup testbench; tests/test_settling.py (a tone already running at
+       the release is void).
    * - 23
      - The stage testbench did not judge its own stimulus.
      - medium
@@ -285,7 +285,8 @@ its case stands in signoff/pending under the key named.
        built and then taken back out, because with the bench loads of finding
        26 the whole check took 734 CPU-minutes (signoff/pending,
        flash_dac_reset).
-     - Open: flash_dac_reset.
+     - wakeup testbench, pd released with the clock high and low after the
+       flash held an end code.
    * - 31
      - A growing oscillation runs low.
      - medium

@@ -33,14 +33,16 @@ def stage(code, clock=True, pd="0", cal="0", tone=(0.0, 10e6, 0.0)):
     """Bench lines around one stage_bench instance (benches/bench_models.sp).
 
     tone is (peak differential amplitude at the source, frequency, delay).
-    clock True runs the clock, False holds it low (for .ac and .noise), and a
-    number gives that many pulses before it stops low.
+    clock True runs the clock, False holds it low (for .ac and .noise), a
+    number gives that many pulses before it stops low, and a list of
+    (first rising edge, pulses) runs it in those stretches only, each on the
+    grid of the first.
     """
     amplitude, frequency, delay = tone
-    count = 0 if clock is True or clock is False else int(clock)
-    clock_source = (f"pulse(0 {{vdd}} {PERIOD / 2:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g}"
-                    + (f" {count})" if count else ")")
-                    if clock else "dc 0")
+    if clock is True or clock is False or isinstance(clock, int):
+        clock_lines = [f"vclk    clk_in   0  {clock_pulses(PERIOD / 2, clock)}" if clock else "vclk    clk_in   0  dc 0"]
+    else:
+        clock_lines = clock_stretches(clock)
     lines = [
         "vdd     vdd      0  {vdd}",
         "vref    vref     0  {vref}",
@@ -49,7 +51,7 @@ def stage(code, clock=True, pd="0", cal="0", tone=(0.0, 10e6, 0.0)):
         f"vinp    emfp     0  dc 0.6 ac 0.5 sin(0.6 {amplitude / 2:.6g} {frequency:.6g} {delay:.6g})",
         f"vinn    emfn     0  dc 0.6 ac 0.5 180 sin(0.6 {-amplitude / 2:.6g} {frequency:.6g} {delay:.6g})",
         "vibias  ibias_source ibias 0",
-        f"vclk    clk_in   0  {clock_source}",
+        *clock_lines,
         f"vpd     pd_in    0  {pd}",
         f"vcal    cal_in   0  {cal}",
     ]
@@ -59,6 +61,33 @@ def stage(code, clock=True, pd="0", cal="0", tone=(0.0, 10e6, 0.0)):
         "+ inp inn outp outn osc d0 d1 d2 d3 d4 d5 d6 d7 ibias_source ibias vdd vref vbench vrefb 0 stage_bench",
     ]
     return "\n".join(lines)
+
+
+def clock_pulses(first, count=True):
+    """Clock pulse source from its first rising edge, for count pulses or for ever."""
+    tail = ")" if count is True else f" {int(count)})"
+    return f"pulse(0 {{vdd}} {first:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g}" + tail
+
+
+def clock_stretches(stretches):
+    """Clock sources in series, one for each (first rising edge, pulses) stretch.
+
+    Only one source pulses at a time, so their sum is the clock. A stretch
+    must start on the grid of the first and after the one before has ended.
+    """
+    stretches = [(float(first), int(count)) for first, count in stretches]
+    if not stretches:
+        raise ValueError("a clock needs at least one stretch")
+    for (first, count), (later, _) in zip(stretches, stretches[1:]):
+        if later < first + count * PERIOD:
+            raise ValueError(f"the clock stretch at {later * 1e9:.2f} ns starts before the one before has ended")
+    origin = stretches[0][0]
+    for first, count in stretches:
+        if count < 1 or abs((first - origin) / PERIOD - round((first - origin) / PERIOD)) > 1e-6:
+            raise ValueError(f"the clock stretch at {first * 1e9:.2f} ns is off the grid or empty")
+    nodes = ["clk_in"] + [f"clk_part{index}" for index in range(1, len(stretches))] + ["0"]
+    return [f"vclk{index:<3} {nodes[index]:<8} {nodes[index + 1]}  {clock_pulses(first, count)}"
+            for index, (first, count) in enumerate(stretches)]
 
 
 def transient(stop, longest=None):

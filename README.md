@@ -43,7 +43,7 @@ the calibration logic open) and SIGNOFF PASS for the core.
 | the same over ten mismatch samples at typical | 80% | | 40.4% (sample 2) | stage |
 | power from vdd, vref and ibias (typical row) | 6 mW | 4.31 mW | | stage |
 | input-referred noise, 7.5 to 12.5 MHz (.noise estimate) | 100 uVrms (stretch 70) | 63.1 uVrms | 76.0 uVrms at slow_hot | noise |
-| wake-up to 1% settled, worst of three release phases | 500 ns | 335.5 ns | 423.9 ns at slow_hot | wakeup |
+| wake-up to 1% settled from full scale, worst of three releases | 500 ns | 535.25 ns (testbench alone, see section 4) | not run | wakeup |
 | power-down current (the row is at fast_hot) | 10 uA | | 8.85 uA | powerdown |
 | differential loop phase margin, worse of codes 0 and 31 | 45 deg | 61.3 deg | 52.3 deg at fast_cold | stability |
 | common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 92.5 deg | 82.2 deg at fast_cold | stability |
@@ -153,9 +153,27 @@ The oscillation testbench starts the calibration loop at codes 0 and 31
 and stops each run 450 ns after the output first reaches 90 mV. The ratio
 testbench opens the calibration loop at the transconductor's gates and
 compares its zero-phase crossing with the peak of |v(out)/v(X)| at codes 0,
-16 and 31. The wake-up testbench still enters power-down from a quiet
-input, and the next-stage load still has no clocked comparators (see
+16 and 31. The next-stage load still has no clocked comparators (see
 signoff/pending).
+
+The wake-up testbench runs three power-down cycles in one transient,
+started from the search's settled state. In each, half a period of
+full-scale tone takes the flash and the DAC to an end code (top, bottom,
+top), pd rises before the next flash decision and holds for 400 ns with
+the clock stopped, and pd falls 0.2, 0.6 and 0.9 clock periods after a
+rising edge, with the clock high at the first release and low at the
+others. The -26 dBFS tone runs throughout. The last period of the run is
+the steady state of every release. The figure of a release is void unless
+the output over the tone period before it stays below 10% of that
+amplitude, and it must stay within 1% for the last 100 ns of its 750 ns
+window, or for the last 300 ns of the last window, which holds the
+reference; the largest figure the windows can measure is 650 ns. Because
+the DAC keeps its code through power-down, the row is missed: 535.25,
+528.50 and 523.50 ns at typical, with 5.88, 3.43 and 3.52% of the
+amplitude left before the releases (`signoff sim signoff/hatvane.toml
+wakeup --corner typical`, schematic, code 14). The testbench took 856.2
+CPU seconds there, against 1105.8 s for the three separate runs from a
+quiet input that it replaces (335.5 ns).
 
 Every simulation takes its options from the `[spice]` table of its
 configuration: gear integration, the sparse solver and rshunt. A transient
@@ -224,8 +242,9 @@ extraction and the two faults' runs. That is more than twice the budget of
 runs take 55% of the table's total: 754 to 903 CPU seconds each, search
 included, and 1916 s for mismatch sample 1, which stopped on a time step
 too small at 489 ns even at the 1 ns step and ran again at the tighter
-tolerance. The wake-up testbench runs three whole-stage transients of 1.1
-to 1.2 us at each corner, and the oscillation deck two start-up runs, each
+tolerance. The wake-up testbench in the table ran three whole-stage
+transients of 1.1 to 1.2 us at each corner; the present one runs one of
+3.9 us (section 4). The oscillation deck makes two start-up runs, each
 stopped 450 ns after the output reaches 90 mV, from an operating point
 that needs gmin stepping (about 60 s at typical).
 
