@@ -186,9 +186,8 @@ its case stands in signoff/pending under the key named.
        to mid-scale in power-down, and the resonator's differential nodes
        are shorted. The DAC latch is a latch open while clkd is high, so it
        needs no reset of its own clock.
-     - Power-down and stage testbenches at every corner; the wake-up
-       testbench still enters power-down from a quiet input (open:
-       wakeup_from_full_scale).
+     - wakeup.settle_ns, entered from full scale with the DAC at an end
+       code, released with the clock high and low (hatvane:spec:wakeup).
    * - 18
      - peak_error cannot fail on the interim search.
      - high
@@ -218,10 +217,10 @@ its case stands in signoff/pending under the key named.
    * - 22
      - The wake-up measure passed a stage that never powered down.
      - medium
-     - The figure is void unless the output before the release is below 10% of
-       the steady-state amplitude. Built once and taken back out with the rest
-       of that work, for its cost.
-     - Open: wakeup_from_full_scale.
+     - The figure is void unless the output over the tone period before the
+       release is below 10% of the steady-state amplitude.
+     - wakeup testbench; tests/test_settling.py (a tone already running at
+       the release is void).
    * - 23
      - The stage testbench did not judge its own stimulus.
      - medium
@@ -281,8 +280,8 @@ its case stands in signoff/pending under the key named.
      - The flash's output latches are forced to mid-scale in power-down,
        and the DAC latch first opens in the clock low phase after the
        restart's first flash phase, so it passes a fresh decision.
-     - Clock testbench (restart figures); the wake-up testbench's releases
-       with the clock high are open (wakeup_from_full_scale).
+     - wakeup testbench, pd released with the clock high and low after the
+       flash held an end code.
    * - 31
      - A growing oscillation runs low.
      - medium
