@@ -167,13 +167,14 @@ the steady state of every release. The figure of a release is void unless
 the output over the tone period before it stays below 10% of that
 amplitude, and it must stay within 1% for the last 100 ns of its 750 ns
 window, or for the last 300 ns of the last window, which holds the
-reference; the largest figure the windows can measure is 650 ns. Because
-the DAC keeps its code through power-down, the row is missed: 535.25,
-528.50 and 523.50 ns at typical, with 5.88, 3.43 and 3.52% of the
-amplitude left before the releases (`signoff sim signoff/hatvane.toml
-wakeup --corner typical`, schematic, code 14). The testbench took 856.2
-CPU seconds there, against 1105.8 s for the three separate runs from a
-quiet input that it replaces (335.5 ns).
+reference; the largest figure the windows can measure is 650 ns. Before the
+latches' reset to mid-scale, the DAC kept its end code through power-down
+and the row was missed: 535.25, 528.50 and 523.50 ns at typical, with 5.88,
+3.43 and 3.52% of the amplitude left before the releases (`signoff sim
+signoff/hatvane.toml wakeup --corner typical`, schematic, code 14, on the
+revision before the reset). The testbench took 856.2 CPU seconds there,
+against 1105.8 s for the three separate runs from a quiet input that it
+replaces (335.5 ns).
 
 Every simulation takes its options from the `[spice]` table of its
 configuration: gear integration, the sparse solver and rshunt. A transient
@@ -242,21 +243,14 @@ extraction and the two faults' runs. That is more than twice the budget of
 runs take 55% of the table's total: 754 to 903 CPU seconds each, search
 included, and 1916 s for mismatch sample 1, which stopped on a time step
 too small at 489 ns even at the 1 ns step and ran again at the tighter
-<<<<<<< HEAD
-tolerance. The wake-up testbench runs three whole-stage transients of 1.1
-to 1.2 us at each corner, and the oscillation deck two start-up runs, each
-stopped 450 ns after the output reaches 90 mV. In that check each of its
-operating points took about 60 s of gmin stepping at typical. The deck
-now goes straight to source stepping, and its typical run takes 480 CPU
-seconds against 659 s before (`signoff sim signoff/hatvane.toml
-oscillation --corner typical`, schematic).
-=======
 tolerance. The wake-up testbench in the table ran three whole-stage
 transients of 1.1 to 1.2 us at each corner; the present one runs one of
 3.9 us (section 4). The oscillation deck makes two start-up runs, each
-stopped 450 ns after the output reaches 90 mV, from an operating point
-that needs gmin stepping (about 60 s at typical).
->>>>>>> cc27693
+stopped 450 ns after the output reaches 90 mV. Its operating points took
+about 60 s of gmin stepping each at typical in that check; the deck now goes
+straight to source stepping (480 CPU seconds against 659 s for the typical
+run, `signoff sim signoff/hatvane.toml oscillation --corner typical`,
+schematic).
 
 ## 5. Crossed corners
 
