@@ -287,6 +287,14 @@ are from schematic simulations at the typical corner unless stated.
        decisions; a transient tolerance of 3 went through in 1053 s; a
        1 Gohm node shunt passed a stop at 63 ns but not the one at 1.19 us.
      - None adopted; the charge tolerance is rejected for its error.
+   * - On the latched DAC and clock, a slow_cold stage run stopped at
+       113.8 ns, 1.3 ns after a flash clock edge
+     - Rerun from its own deck, it stops at the same instant every time.
+       At the last accepted point six comparators are regenerating and two
+       SR latches are flipping, and no node lies outside the supplies. An
+       ngspice resume at a tighter tolerance stays at the stopping point,
+       so only a rerun from the start gets past it.
+     - Open. The stop and its retry stay as before.
    * - The whole-stage transient cost 124 CPU seconds for 300 ns at
        typical, 15.5 ms a Newton iteration, 4.4 iterations a time point
      - perf showed 67% of the time in the PSP model and its maths library,

@@ -39,24 +39,26 @@ the calibration logic open) and SIGNOFF PASS for the core.
 |---|---|---|---|---|
 | resonator peak against 10 MHz at the searched code | +-2% | -1.42% (code 14, 9.858 MHz) | -1.44% at slow_cold | tune |
 | stage gain at 10 MHz | 1.9 to 2.1 at typical, 1.8 to 2.2 over corners | 1.994 | 1.964 (slow_cold) to 2.038 (fast_hot) | gain |
-| peak stage output, 0 dBFS tone, share of full scale | 80% | 28.8% | 37.7% at slow_hot | stage |
-| the same over ten mismatch samples at typical | 80% | | 40.4% (sample 2) | stage |
-| power from vdd, vref and ibias (typical row) | 6 mW | 4.31 mW | | stage |
+| peak stage output, 0 dBFS tone, share of full scale | 80% | 28.2% | 32.4% at fast_hot | stage |
+| the same over ten mismatch samples at typical | 80% | | 39.8% (sample 9) | stage |
+| power from vdd, vref and ibias (typical row) | 6 mW | 4.29 mW | | stage |
 | input-referred noise, 7.5 to 12.5 MHz (.noise estimate) | 100 uVrms (stretch 70) | 63.1 uVrms | 76.0 uVrms at slow_hot | noise |
-| wake-up to 1% settled from full scale, worst of three releases | 500 ns | 535.25 ns (testbench alone, see section 4) | not run | wakeup |
-| power-down current (the row is at fast_hot) | 10 uA | | 8.85 uA | powerdown |
+| wake-up to 1% settled from a full-scale entry, worst of three releases | 500 ns | 331.5 ns | 391.0 ns at slow_hot | wakeup |
+| power-down current (the row is at fast_hot) | 10 uA | | 8.47 uA | powerdown |
 | differential loop phase margin, worse of codes 0 and 31 | 45 deg | 61.3 deg | 52.3 deg at fast_cold | stability |
 | common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 92.5 deg | 82.2 deg at fast_cold | stability |
 | calibration oscillator start-up, worst of codes 0 and 31 | 2000 ns | 187 ns (code 31) | 287 ns at slow_hot | oscillation |
-| calibration loop zero-phase crossing over the peak of out over X, codes 0, 16, 31 | 0.995 to 1.005 | 1.0008 to 1.0009 | 0.9993 (fast_hot) to 1.0017 (fast_cold) | oscillation_ratio |
-| calibration loop gain at that crossing | at least 1.5 | 2.24 to 2.33 | 2.11 at slow_hot | oscillation_ratio |
+| calibration loop zero-phase crossing over the peak of out over X, codes 0, 16, 31 | 0.995 to 1.005 | 1.0007 to 1.0008 | 0.9995 (fast_hot) to 1.0016 (fast_cold) | oscillation_ratio |
+| calibration loop gain at that crossing | at least 1.5 | 2.24 to 2.32 | 2.11 at slow_hot | oscillation_ratio |
 | core's differential loop margin, extracted layout | 45 deg | 59.1 deg | 50.2 deg at fast_cold | core_loop (resonator.toml) |
 
 The searched codes were 14, 2, 4, 27 and 29 at typical, slow_hot,
 slow_cold, fast_hot and fast_cold. Every stage run, at the corners and in
 the samples, saw all nine flash levels and no wrong flash decision away
 from a threshold, with the input at 102.5 to 103.0% of full scale (the
-source is set from the pin voltage of an AC run). The noise stretch limit
+source is set from the pin voltage of an AC run); the testbench now fails
+a run that misses any of these. Before each wake-up release the output
+was 1.9 to 6.1% of the steady amplitude (void above 10%). The noise stretch limit
 of 70 uVrms is missed at slow_hot (76.0) and fast_hot (70.6). The biquad's
 own peak, |v(out)/v(X)|, lies 9.7 to 10.5% above the stage's at the five
 corners (tune testbench); the calibration loop sits on that peak, the
@@ -224,33 +226,48 @@ ngspice on a core of its own):
 
 | configuration | testbench | runs | CPU-minutes |
 |---|---|---|---|
-| hatvane | gain | 5 | 6.2 |
-| hatvane | noise | 5 | 6.4 |
-| hatvane | oscillation | 5 | 53.4 |
-| hatvane | oscillation_ratio | 5 | 6.1 |
-| hatvane | powerdown | 1 | 1.0 |
-| hatvane | stability | 5 | 3.4 |
-| hatvane | stage | 15 | 218.6 |
-| hatvane | tune | 5 | 6.1 |
-| hatvane | wakeup | 5 | 89.9 |
-| resonator | core_loop | 5 | 5.0 |
-| all | | | 396.1 |
+| hatvane | gain | 5 | 5.2 |
+| hatvane | noise | 5 | 5.9 |
+| hatvane | oscillation | 5 | 43.6 |
+| hatvane | oscillation_ratio | 5 | 5.9 |
+| hatvane | powerdown | 1 | 1.5 |
+| hatvane | stability | 5 | 4.2 |
+| hatvane | stage | 15 | 212.4 |
+| hatvane | tune | 5 | 4.8 |
+| hatvane | wakeup | 5 | 80.1 |
+| resonator | core_loop | 5 | 9.9 |
+| all | | | 373.5 |
 
-The whole `.ci/run` took 60.8 minutes on 8 cores and 403.6 CPU-minutes of
+The whole `.ci/run` took 69.6 minutes on 8 cores and 377.9 CPU-minutes of
 user time (`time`); the rest of it is the tests, the layout, DRC, LVS,
 extraction and the two faults' runs. That is more than twice the budget of
-180 CPU-minutes (signoff/pending: ci_cpu_budget). The stage testbench's 15
-runs take 55% of the table's total: 754 to 903 CPU seconds each, search
-included, and 1916 s for mismatch sample 1, which stopped on a time step
-too small at 489 ns even at the 1 ns step and ran again at the tighter
-tolerance. The wake-up testbench in the table ran three whole-stage
-transients of 1.1 to 1.2 us at each corner; the present one runs one of
-3.9 us (section 4). The oscillation deck makes two start-up runs, each
-stopped 450 ns after the output reaches 90 mV. Its operating points took
-about 60 s of gmin stepping each at typical in that check; the deck now goes
-straight to source stepping (480 CPU seconds against 659 s for the typical
-run, `signoff sim signoff/hatvane.toml oscillation --corner typical`,
-schematic).
+180 CPU-minutes (signoff/pending: ci_cpu_budget). Other simulations shared
+the machine during that run (a load of about 10 on 8 cores), which
+lengthens the deck testbenches' figures, since those are elapsed times.
+The stage testbench's 15 runs take 57% of the table's total: 665 to 740
+CPU seconds each, search included, and 1742 s and 1902 s for slow_cold
+and mismatch sample 7, which stopped on a time step too small (at 113.8 ns
+at slow_cold) and ran again at the tighter tolerance. Without those two
+retries the stage testbench would take about 175 CPU-minutes.
+
+The stage holds fewer transistors than in the previous whole check: the
+DAC elements' flip-flops became latches with shared phases and decode
+gates that drive the switches (448 to 276 MOS), and the clock block's
+flops became latches (190 to 109 MOS), while the comparators' reset to
+mid-scale added 20. perf puts two thirds of a whole-stage transient in the
+PSP model and its maths library, so the cost follows the MOS count; the
+same 300 ns of the typical stage took 97.4 CPU seconds against 120.6 s
+before (7041 to 6406 Newton iterations, 1598 to 1575 time points, the old
+and new decks run by hand one after the other). The wake-up testbench now
+enters power-down from full scale three times in one 3.9 us transient, and
+the oscillation deck goes straight to source stepping for its operating
+points (480 CPU seconds against 659 s for the typical run, `signoff sim
+signoff/hatvane.toml oscillation --corner typical`, schematic). The
+trapezoidal method with KLU, tried again on the new logic at the five
+corners (the method-check testbench under a copy of the configuration
+with those options), stopped on a time step too small at typical and at
+slow_cold, so the sign-off stays on gear with
+the sparse solver.
 
 ## 5. Crossed corners
 
