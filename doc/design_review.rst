@@ -235,8 +235,12 @@ its case stands in signoff/pending under the key named.
        start-up runs that stop once their figure is in, operating points
        seeded from each search's settled state, and a 1 ns largest step,
        which stops on a time step too small less often than 2.5 ns and so
-       costs less. KLU and the trapezoidal method failed at slow_cold and
-       fast_cold. The whole check still took 404 CPU-minutes.
+       costs less. Latches in place of the DAC's and the clock's flip-flops
+       (153 fewer MOS in the stage bench), a one-transient wake-up
+       testbench and source stepping in the oscillation deck followed. KLU
+       and the trapezoidal method failed at slow_cold and fast_cold, and
+       again at typical and slow_cold on the new logic. The whole check
+       still took 374 CPU-minutes in its testbenches.
      - CPU time per testbench in the README (scripts/cpu_table.py over
        the whole check); open: ci_cpu_budget.
    * - 25
