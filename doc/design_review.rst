@@ -236,7 +236,7 @@ its case stands in signoff/pending under the key named.
        seeded from each search's settled state, and a 1 ns largest step,
        which stops on a time step too small less often than 2.5 ns and so
        costs less. Latches in place of the DAC's and the clock's flip-flops
-       (153 fewer MOS in the stage bench), a one-transient wake-up
+       (1097 to 890 MOS in the stage bench), a one-transient wake-up
        testbench and source stepping in the oscillation deck followed. KLU
        and the trapezoidal method failed at slow_cold and fast_cold, and
        again at typical and slow_cold on the new logic. The whole check

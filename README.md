@@ -254,7 +254,8 @@ The stage holds fewer transistors than in the previous whole check: the
 DAC elements' flip-flops became latches with shared phases and decode
 gates that drive the switches (448 to 276 MOS), and the clock block's
 flops became latches (190 to 109 MOS), while the comparators' reset to
-mid-scale added 20. perf puts two thirds of a whole-stage transient in the
+mid-scale and the resonator's power-down switches added 46, so the stage
+bench holds 890 MOS against 1097. perf puts two thirds of a whole-stage transient in the
 PSP model and its maths library, so the cost follows the MOS count; the
 same 300 ns of the typical stage took 97.4 CPU seconds against 120.6 s
 before (7041 to 6406 Newton iterations, 1598 to 1575 time points, the old
