@@ -176,7 +176,10 @@ and the row was missed: 535.25, 528.50 and 523.50 ns at typical, with 5.88,
 signoff/hatvane.toml wakeup --corner typical`, schematic, code 14, on the
 revision before the reset). The testbench took 856.2 CPU seconds there,
 against 1105.8 s for the three separate runs from a quiet input that it
-replaces (335.5 ns).
+replaces (335.5 ns). The settling time also depends on where in the
+tone's period pd falls (the three releases of a 400 ns hold gave 535.25 to
+523.50 ns on that revision), and the three releases sample three tone
+phases, not a searched worst one.
 
 Every simulation takes its options from the `[spice]` table of its
 configuration: gear integration, the sparse solver and rshunt. A transient
@@ -276,31 +279,31 @@ the sparse solver.
 that cross the locked ones: slow MOS with fast passives at -20 C and
 1.14 V, fast MOS with slow passives at 85 C and 1.26 V, and the sf and fs
 MOS corners at 27 C and 1.2 V (records/crossed.toml), and fast_hot at
-1.14 V and slow_cold at 1.26 V. Its run on this design (schematic, 63
-CPU-minutes, 12 minutes on 8 cores) gave the figures below; the locked
-corners are unchanged.
+1.14 V and slow_cold at 1.26 V. Its run on this revision (schematic, about
+12 minutes on 8 cores shared with another simulation) gave the figures
+below; the locked corners are unchanged.
 
 | crossed corner | peak error | DM / CM margin | power-down | ladder tap error | comparator decision, kickback | DAC delay |
 |---|---|---|---|---|---|---|
-| slow MOS, fast passives, -20 C | -0.48% (code 28) | 59.2 / 87.8 deg | 0.015 uA | 0.62 mV | 2.48 ns, 0.88 mV | 0.50 ns |
-| fast MOS, slow passives, 85 C | +0.40% (code 2) | 64.8 / 96.9 deg | 8.85 uA | 2.13 mV | 0.66 ns, 1.96 mV | 0.28 ns |
-| sf | -1.31% (code 14) | 59.2 / 91.6 deg | 0.22 uA | 1.44 mV | 0.97 ns, 1.41 mV | 0.36 ns |
-| fs | -1.49% (code 14) | 63.0 / 92.8 deg | 0.38 uA | 1.21 mV | 1.16 ns, 1.32 mV | 0.38 ns |
-| fast_hot at 1.14 V | -0.99% (code 26) | 80.4 / 93.2 deg | 8.21 uA | 1.04 mV | 0.99 ns, 1.43 mV | 0.32 ns |
-| slow_cold at 1.26 V | -1.11% (code 4) | 47.9 / 85.9 deg | 0.018 uA | 1.54 mV | 1.09 ns, 1.33 mV | 0.40 ns |
+| slow MOS, fast passives, -20 C | -0.47% (code 28) | 59.2 / 87.8 deg | 0.015 uA | 0.62 mV | 2.55 ns, 0.88 mV | 0.54 ns |
+| fast MOS, slow passives, 85 C | +0.40% (code 2) | 64.8 / 96.9 deg | 8.47 uA | 2.13 mV | 0.69 ns, 1.96 mV | 0.33 ns |
+| sf | -1.31% (code 14) | 59.2 / 91.6 deg | 0.21 uA | 1.44 mV | 1.00 ns, 1.42 mV | 0.40 ns |
+| fs | -1.48% (code 14) | 63.0 / 92.8 deg | 0.37 uA | 1.21 mV | 1.19 ns, 1.32 mV | 0.45 ns |
+| fast_hot at 1.14 V | -0.94% (code 26) | 80.4 / 93.2 deg | 7.86 uA | 1.04 mV | 1.02 ns, 1.44 mV | 0.37 ns |
+| slow_cold at 1.26 V | -1.10% (code 4) | 47.9 / 85.9 deg | 0.018 uA | 1.54 mV | 1.12 ns, 1.33 mV | 0.46 ns |
 
 Every row that the set runs was met. The ladder's tap error of 2.13 mV at
 fast MOS with slow passives misses its 2 mV block target and stands in
-signoff/pending. The clock testbench's delay figures counted edges from
-power-up, where the restart flops are unset, so they paired the clock with
-a phase edge a clock later at five crossed corners (25.3 to 25.5 ns) and
-with the same clock at fs (0.34 ns). The testbench now reads them on a
-clock after the restart: 0.24 to 0.47 ns over the locked and the four
-MOS and passive crossed corners (`signoff sim ... clock`, schematic), with
-the skew between the phases at 14 to 30 ps and the restart after a
-power-down at 33 ns everywhere.
+signoff/pending. The clock testbench reads its delays on a clock after the
+restart: 0.26 to 0.46 ns from clk to the flash phase at these corners, with
+the skew between the phases at 19 to 35 ps and the restart after a
+power-down at 33 ns everywhere. An earlier run of the set, on the revision
+with flip-flops in the DAC and clock, had found the clock testbench
+counting edges from power-up, where the restart flops were unset (25.3 to
+25.5 ns at five corners); that was mended before this run.
+
 The lattice and prefilter testbenches read a fixed code 13, so their
-figures at crossed passives (up to 8.4 degrees of lattice phase) say
+figures at crossed passives (up to 8.7 degrees of lattice phase) say
 nothing of the searched code; that is the open lattice_centring item. The
 DAC element's weight moves 8.5 to 10.7% from nominal wherever the passives
 leave typical, as the whole bank of resistors does.
