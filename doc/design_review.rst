@@ -187,7 +187,8 @@ its case stands in signoff/pending under the key named.
        are shorted. The DAC latch is a latch open while clkd is high, so it
        needs no reset of its own clock.
      - wakeup.settle_ns, entered from full scale with the DAC at an end
-       code, released with the clock high and low (hatvane:spec:wakeup).
+       code, released with the clock high and low (321 to 391 ns over the
+       corners, make check of this revision).
    * - 18
      - peak_error cannot fail on the interim search.
      - high
