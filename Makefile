@@ -44,11 +44,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # whole check, as CI runs it: every configuration in signoff/
-# A stiff retry doubles a run's CPU time, so every one that fired is listed.
+# Every stiff stop, carried on from a checkpoint or run again, is listed.
 check: test layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config; \
-	    grep -rhs "^stiff retry" build/signoff/$$(basename $$config .toml) || echo "no stiff retry in $$config"; \
+	    grep -rhsE "^stiff (retry|stop)" build/signoff/$$(basename $$config .toml) || echo "no stiff stop in $$config"; \
 	done
 
 # stage transient under the sign-off options against the gear reference, every corner

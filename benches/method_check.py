@@ -23,23 +23,16 @@ from measure import bench, calibrate, ngspice, residue, testbench  # noqa: E402
 REFERENCE = ("gear", "method=gear klu=0 rshunt=1e12", 1e-9)
 STEPS = [("gear_klu", "method=gear klu=1", 1e-9), ("trap_klu", "method=trap klu=1", 1e-9),
          ("trap_klu_long", "method=trap klu=1", 2.5e-9)]
-SIGNOFF = ("signoff", "", None)
+SIGNOFF = ("signoff", None, None)
 
 # Agreement asked of the sign-off options at every corner, in % of full scale.
 PEAK_TOLERANCE = 1.0
 
 
 def transient(name, options, longest, code, amplitude, place, seeds):
-    control = testbench.stage_control(f"{name}_wave.txt", longest)
-    body = "\n".join([testbench.stage(code, clock=True, tone=(amplitude, testbench.TONE_HZ, 0.0)), *seeds])
-    if options:
-        body += f"\n.options {options}"
     before = ngspice.cpu_seconds()
-    values, _ = ngspice.run(name, testbench.deck(f"stage at 0 dBFS, {name}", body, control), place, minutes=40)
-    if "settled" not in values or "power_avg" not in values:
-        raise ngspice.SimulationError(f"{name}: the transient did not finish")
-    wave = residue.read(place / f"{name}_wave.txt")
-    return wave, values["power_avg"][0], ngspice.cpu_seconds() - before
+    wave, power, _ = testbench.stage_run(name, code, amplitude, seeds, place, longest, options)
+    return wave, power, ngspice.cpu_seconds() - before
 
 
 def compare(reference, candidate):
@@ -70,7 +63,7 @@ def check():
     runs = {name: transient(name, options, longest, code, amplitude, place, seeds)
             for name, options, longest in settings}
 
-    lines = calibrate.report(code, trials) + [f"* sign-off options: {ngspice.options()}, largest step {testbench.LONGEST:.3g} s"]
+    lines = calibrate.report(code, trials) + [f"* sign-off options: {ngspice.options()} {testbench.TRANSIENT}, largest step {testbench.LONGEST:.3g} s"]
     for name, _, _ in settings:
         lines.append(f"cpu_s_{name} = {runs[name][2]:.1f}")
     found = {name: compare(runs["gear"], runs[name]) for name, _, _ in settings[1:]}

@@ -14,16 +14,10 @@ def stage():
     code, trials, _, state = calibrate.calibrated()
     place = ngspice.folder()
     amplitude = testbench.FULL_SCALE / calibrate.pin_ratio(code, testbench.TONE_HZ, place)
-    control = testbench.stage_control("stage_wave.txt")
     # The operating point starts from the searched code's settled state, which
     # is also the state at t = 0 (clock low, tone at zero); from the latch
     # nodesets alone it needed gmin stepping and about 100 s.
-    body = "\n".join([testbench.stage(code, clock=True, tone=(amplitude, testbench.TONE_HZ, 0.0)),
-                      *calibrate.seeds(state, code)])
-    values, _ = ngspice.run("stage", testbench.deck("stage at 0 dBFS", body, control), place, minutes=40)
-    if "settled" not in values or "power_avg" not in values:
-        raise ngspice.SimulationError("stage: the transient did not finish")
-    wave = residue.read(place / "stage_wave.txt")
+    wave, power, parts = testbench.stage_run("stage", code, amplitude, calibrate.seeds(state, code), place)
     found = residue.summary(wave, testbench.SETTLE, testbench.FULL_SCALE, testbench.PERIOD)
     lines = calibrate.report(code, trials) + [
         f"source_amplitude_v = {amplitude:.5f}",
@@ -31,7 +25,8 @@ def stage():
         f"peak_output_pct = {found['peak_output_pct']:.3f}",
         f"flash_levels_seen = {found['levels_seen']}",
         f"flash_code_errors = {found['code_errors']}",
-        f"power_mw = {values['power_avg'][0] * 1e3:.4f}",
+        f"power_mw = {power * 1e3:.4f}",
+        f"transient_parts = {len(parts)}",
     ]
     reasons = residue.judge(found)
     if reasons:

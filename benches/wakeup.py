@@ -11,7 +11,7 @@ import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import bench, calibrate, ngspice, settling, testbench  # noqa: E402
+from measure import bench, calibrate, ngspice, segments, settling, testbench  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus and judgement
@@ -71,7 +71,10 @@ def schedule():
 
 
 def stimulus(cycles):
-    """(burst envelope, pd source, clock stretches) of the run.
+    """(burst envelope points, pd points as shares of vdd, clock stretches, no-checkpoint intervals).
+
+    No checkpoint falls on a ramp or in power-down, where an ngspice resume
+    stops at once on a time step too small.
 
     The clock stops after the DAC has latched the end code and restarts LEAD
     periods before the release. Its edges would set the time step through the
@@ -79,46 +82,68 @@ def stimulus(cycles):
     input's gate sees the difference.
     """
     ramp = 0.5e-9
-    burst, pd = ["0 0"], ["0 0"]
+    burst, pd, avoid = [(0.0, 0.0)], [(0.0, 0.0)], []
     for cycle in cycles:
-        burst += [f"{cycle.zero - ramp:.6g} 0", f"{cycle.zero + ramp:.6g} 1",
-                  f"{cycle.zero + TONE / 2 - ramp:.6g} 1", f"{cycle.zero + TONE / 2 + ramp:.6g} 0"]
-        pd += [f"{cycle.entry:.6g} 0", f"{cycle.entry + testbench.EDGE:.6g} {{vdd}}",
-               f"{cycle.release:.6g} {{vdd}}", f"{cycle.release + testbench.EDGE:.6g} 0"]
+        burst += [(cycle.zero - ramp, 0), (cycle.zero + ramp, 1),
+                  (cycle.zero + TONE / 2 - ramp, 1), (cycle.zero + TONE / 2 + ramp, 0)]
+        pd += [(cycle.entry, 0), (cycle.entry + testbench.EDGE, 1),
+               (cycle.release, 1), (cycle.release + testbench.EDGE, 0)]
+        avoid += [(cycle.zero - ramp, cycle.zero + ramp), (cycle.zero + TONE / 2 - ramp, cycle.zero + TONE / 2 + ramp),
+                  (cycle.entry, cycle.release + testbench.EDGE)]
 
     stretches, first = [], ORIGIN
     for cycle in cycles:
         stretches.append((first, round((cycle.peak - first) / testbench.PERIOD) + 1))
         first = cycle.restart
     stretches.append((first, math.ceil((cycles[-1].stop - first) / testbench.PERIOD)))
-    return f"pwl({' '.join(burst)})", f"pwl({' '.join(pd)})", stretches
+    return burst, pd, stretches, avoid
 
 
-def deck(code, state, cycles, quiet, full):
-    """The whole run, its operating point started from the search's settled state."""
-    burst, pd, stretches = stimulus(cycles)
-    tone = f"({quiet:.6g} + {full - quiet:.6g}*v(burst))*sin({2 * math.pi * TONE_HZ:.10g}*(time - {ORIGIN:.6g}))"
+def deck(code, state, cycles, quiet, full, start=0.0, initial=(), part="wakeup"):
+    """The part of the run from start, its operating point started from the search's settled state
+    or, after a stiff stop, from the checkpoint's (initial)."""
+    burst, pd, stretches, avoid = stimulus(cycles)
+    now = f"(time + {start:.9g})" if start else "time"
+    tone = f"({quiet:.6g} + {full - quiet:.6g}*v(burst))*sin({2 * math.pi * TONE_HZ:.10g}*({now} - {ORIGIN:.6g}))"
     sources = [
-        f"vburst  burst    0  {burst}",
+        f"vburst  burst    0  {testbench.pwl(burst, start)}",
         f"binp    emfp     0  v = 0.6 + 0.5*{tone}",
         f"binn    emfn     0  v = 0.6 - 0.5*{tone}",
     ]
-    lines = testbench.stage(code, clock=stretches, pd=pd).splitlines()
-    body = [line for line in lines if not line.startswith(("vinp ", "vinn "))] + sources + calibrate.seeds(state, code)
+    lines = testbench.stage(code, clock=stretches, pd=pd, start=start).splitlines()
+    body = [line for line in lines if not line.startswith(("vinp ", "vinn "))] + sources
+    body += calibrate.seeds(state, code) + list(initial) + [f".options {testbench.TRANSIENT}"]
 
+    stop = cycles[-1].stop
+    times = segments.checkpoints(start, stop, testbench.LONGEST, avoid=avoid)
     bits = " ".join(f"d{bit}" for bit in range(8))
     control = "\n".join([
         f"save outp outn xbench.clk xbench.pd {bits}",
-        testbench.transient(cycles[-1].stop),
+        *segments.control(testbench.transient(stop - start), start, times, part),
         "let vout = v(outp)-v(outn)",
         "let clk = v(xbench.clk)",
         "let pd = v(xbench.pd)",
         f"linearize vout clk pd {bits}",
-        f"wrdata wakeup_wave.txt vout clk pd {bits}",
+        f"wrdata {part}_wave.txt vout clk pd {bits}",
         "let settled = 1",
         "print settled",
     ])
     return testbench.deck("wake-up from full scale at three release phases", "\n".join(body), control)
+
+
+SIGNALS = ("vout", "clk", "pd", *(f"d{bit}" for bit in range(8)))
+
+
+def run(code, state, cycles, quiet, full, place):
+    """The whole run, carried past any stiff stop, as (time, vout, clock, pd, *bits)."""
+    def build(start, initial, part):
+        return deck(code, state, cycles, quiet, full, start, initial, part)
+
+    parts = segments.run("wakeup", build, cycles[-1].stop, place, minutes=40)
+    waves = [dict(zip(("time", *SIGNALS), settling.read(place / f"{part.name}_wave.txt", len(SIGNALS))))
+             for part in parts]
+    wave = segments.stitch(waves, parts)
+    return (wave["time"], *(wave[name] for name in SIGNALS)), parts
 
 
 def judge(wave, cycles, supply):
@@ -145,14 +170,11 @@ def wakeup():
     place = ngspice.folder()
     ratio = calibrate.pin_ratio(code, TONE_HZ, place)
     cycles = schedule()
-    text = deck(code, state, cycles, TONE_PEAK / ratio, testbench.FULL_SCALE / ratio)
-    values, _ = ngspice.run("wakeup", text, place, minutes=40)
-    if "settled" not in values:
-        raise ngspice.SimulationError("wakeup: the transient did not finish")
-    wave = settling.read(place / "wakeup_wave.txt", 11)
+    wave, parts = run(code, state, cycles, TONE_PEAK / ratio, testbench.FULL_SCALE / ratio, place)
     found, amplitude = judge(wave, cycles, ngspice.parameter("vdd", 1.2))
 
-    lines = calibrate.report(code, trials) + [f"steady_amplitude_mv = {amplitude * 1e3:.3f}"]
+    lines = calibrate.report(code, trials) + [f"steady_amplitude_mv = {amplitude * 1e3:.3f}",
+                                              f"transient_parts = {len(parts)}"]
     for phase, cycle, (settled, share, high) in zip(PHASES, cycles, found):
         name = f"phase{round(phase * 100)}"
         lines += [f"* release at {cycle.release * 1e9:.2f} ns, clock {'high' if high else 'low'},"

@@ -286,15 +286,30 @@ are from schematic simulations at the typical corner unless stated.
        peak residue from 28.8% to 39.7% of full scale and 17 of 59 flash
        decisions; a transient tolerance of 3 went through in 1053 s; a
        1 Gohm node shunt passed a stop at 63 ns but not the one at 1.19 us.
-     - None adopted; the charge tolerance is rejected for its error.
+       On the latched logic, the charge tolerance with KLU and a 2 ns step
+       cut the iterations by 31% and moved the peak residue from 28.2% to
+       36.4%, with the waveforms apart by up to 143 mV from 304 ns on.
+     - None adopted; the charge tolerance is rejected for its error, since
+       the comparators' inner charges are a few femtocoulombs.
    * - On the latched DAC and clock, a slow_cold stage run stopped at
        113.8 ns, 1.3 ns after a flash clock edge
      - Rerun from its own deck, it stops at the same instant every time.
        At the last accepted point six comparators are regenerating and two
-       SR latches are flipping, and no node lies outside the supplies. An
-       ngspice resume at a tighter tolerance stays at the stopping point,
-       so only a rerun from the start gets past it.
-     - Open. The stop and its retry stay as before.
+       SR latches are flipping, and no node lies outside the supplies. The
+       stop belongs to that one trajectory, not to a node: a 0.1% change
+       of the transducer's or the reference pin's capacitor, a vntol of
+       1e-5 or an abstol of 1e-9 to 1e-11 each took the same deck past it
+       (runs by hand to 130 ns, schematic). The bench's bias mirror, which
+       ngspice names every time, is not the cause either: with an ideal
+       20 uA source in its place, a typical run with KLU and a 2 ns step
+       stopped at 1.36 us. Of 21 whole runs by hand under various
+       options and bench sources, 6 stopped somewhere.
+     - Whole-stage transients save their node voltages every 100 ns, 4 ns
+       after a falling clock edge, and a stopped run goes on from its last
+       saved state in a run whose sources are shifted by that time, its
+       operating point holding every named node at the saved voltage.
+       Only a stop before the first checkpoint still runs again at the
+       tighter tolerance.
    * - The whole-stage transient cost 124 CPU seconds for 300 ns at
        typical, 15.5 ms a Newton iteration, 4.4 iterations a time point
      - perf showed 67% of the time in the PSP model and its maths library,

@@ -261,14 +261,15 @@ its case stands in signoff/pending under the key named.
    * - 27
      - The stiff retry was silent and doubled a run.
      - low
-     - The retry is printed on stderr and listed after each signoff run,
-       and the bench driver's inner node carries 10 fF. The stop that it
-       answers is not at a bench-driver node: ngspice names the first
-       unconverged node in its order, and the stop lies 1 ns after a flash
-       clock edge where several comparators flip at once. The 1 ns largest
-       step goes through it at typical; its cause is open (design
-       failures, simulation cost).
-     - make check output, and its list of stiff retries.
+     - The stop is not at a bench-driver node: it belongs to one
+       trajectory, and a 0.1% change of any bench capacitor or of a
+       tolerance takes a run past it (design failures, simulation cost).
+       Whole-stage transients save their state every 100 ns and a stopped
+       run goes on from its last checkpoint; each stop is printed on
+       stderr and listed after each signoff run.
+     - make check output, and its list of stiff stops;
+       tests/test_segments.py, which stops a real ngspice run and checks
+       the carried-on waveform against an unbroken one.
    * - 28
      - A degenerated 100 uA transconductor could not start the loop.
      - high

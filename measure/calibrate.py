@@ -47,7 +47,7 @@ def prime(code, place):
         "let settled = 1",
         "print settled",
     ])
-    body = testbench.stage(code, clock=cycles)
+    body = testbench.stage(code, clock=cycles) + f"\n.options {testbench.TRANSIENT}"
     values, _ = ngspice.run("prime", testbench.deck("stage settled with the clock stopped", body, control), place)
     if "settled" not in values:
         raise ngspice.SimulationError("prime: the settling transient did not finish")

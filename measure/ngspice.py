@@ -122,18 +122,18 @@ def _spiceinit(place):
     return {"SPICE_USERINIT_DIR": str(init), "PDK": "ihp-sg13g2"}
 
 
-def run(name, body, place=None, minutes=30):
+def run(name, body, place=None, minutes=30, retry=True):
     """Run one deck and return {name: [values]} of its 'name = value' lines, and the log text.
 
     A run that stops on a time step too small is run once more at a relative
     tolerance of 1e-4, which the kit's MOS models often need at a sharp edge.
     The retry is announced on stderr and counted in RETRIES, because it costs
-    about twice the CPU time.
+    about twice the CPU time. With retry False the stop is raised instead.
     """
     try:
         return _run(name, body, place, minutes)
     except SimulationError as error:
-        if "Timestep too small" not in str(error) or STIFF in body:
+        if not retry or "Timestep too small" not in str(error) or STIFF in body:
             raise
     RETRIES.append(name)
     first = pathlib.Path(place or folder()) / f"{name}.log"

@@ -8,19 +8,24 @@ with 100 ps edges, and the load sits on bench supplies, so the stage's own
 currents are those of vdd, vref and the ibias pin.
 """
 
-from . import ngspice
+import math
+
+import numpy
+
+from . import ngspice, residue, segments
+from .spectrum import ReadingError, read_table
 
 PERIOD = 25e-9
 EDGE = 100e-12
 FULL_SCALE = 0.4
 
-# Transient steps of the whole-stage runs. A 2.5 ns largest step agreed with
-# the 1 ns gear reference at every corner but stopped on a time step too
-# small in a fifth of the stage runs, and the retry at a tighter tolerance
-# cost twice a whole run. At 1 ns the typical stage testbench took 898 CPU
-# seconds, against 2762 s with the retry at 2.5 ns.
+# Whole-stage transients run on the trapezoidal rule with KLU and a 2.5 ns
+# largest step, which the method check holds against the gear reference
+# (sparse solver, 1 ns) at every corner. Other analyses keep the header's
+# options; KLU breaks .noise.
 STEP = 0.25e-9
-LONGEST = 1e-9
+LONGEST = 2.5e-9
+TRANSIENT = "method=trap klu=1"
 
 
 def bits(code):
@@ -29,31 +34,41 @@ def bits(code):
     return [code >> bit & 1 for bit in range(5)]
 
 
-def stage(code, clock=True, pd="0", cal="0", tone=(0.0, 10e6, 0.0)):
+def stage(code, clock=True, pd="0", cal="0", tone=(0.0, 10e6, 0.0), start=0.0):
     """Bench lines around one stage_bench instance (benches/bench_models.sp).
 
     tone is (peak differential amplitude at the source, frequency, delay).
     clock True runs the clock, False holds it low (for .ac and .noise), a
     number gives that many pulses before it stops low, and a list of
     (first rising edge, pulses) runs it in those stretches only, each on the
-    grid of the first.
+    grid of the first. pd and cal are source texts, or PWL points (time,
+    share of vdd). A run that goes on from a checkpoint has every source
+    shifted by its start, where the clock must be low.
     """
     amplitude, frequency, delay = tone
-    if clock is True or clock is False or isinstance(clock, int):
-        clock_lines = [f"vclk    clk_in   0  {clock_pulses(PERIOD / 2, clock)}" if clock else "vclk    clk_in   0  dc 0"]
+    if clock is True:
+        clock_lines = [f"vclk    clk_in   0  {clock_pulses(_first_rise(start), True)}"]
+    elif clock is False:
+        clock_lines = ["vclk    clk_in   0  dc 0"]
+    elif isinstance(clock, int):
+        if start:
+            raise ValueError("a counted clock cannot be shifted")
+        clock_lines = [f"vclk    clk_in   0  {clock_pulses(PERIOD / 2, clock)}"]
     else:
-        clock_lines = clock_stretches(clock)
+        remaining = shift_stretches(clock, start)
+        clock_lines = clock_stretches(remaining) if remaining else ["vclk    clk_in   0  dc 0"]
+    wave = sine(amplitude / 2, frequency, delay, start)
     lines = [
         "vdd     vdd      0  {vdd}",
         "vref    vref     0  {vref}",
         "vbench  vbench   0  {vdd}",
         "vrefb   vrefb    0  {vref}",
-        f"vinp    emfp     0  dc 0.6 ac 0.5 sin(0.6 {amplitude / 2:.6g} {frequency:.6g} {delay:.6g})",
-        f"vinn    emfn     0  dc 0.6 ac 0.5 180 sin(0.6 {-amplitude / 2:.6g} {frequency:.6g} {delay:.6g})",
+        f"vinp    emfp     0  dc 0.6 ac 0.5 {wave}",
+        f"vinn    emfn     0  dc 0.6 ac 0.5 180 {sine(-amplitude / 2, frequency, delay, start)}",
         "vibias  ibias_source ibias 0",
         *clock_lines,
-        f"vpd     pd_in    0  {pd}",
-        f"vcal    cal_in   0  {cal}",
+        f"vpd     pd_in    0  {pd if isinstance(pd, str) else pwl(pd, start, 'vdd')}",
+        f"vcal    cal_in   0  {cal if isinstance(cal, str) else pwl(cal, start, 'vdd')}",
     ]
     lines += [f"vcode{bit}  code{bit}_in 0  dc {'{vdd}' if value else '0'}" for bit, value in enumerate(bits(code))]
     lines += [
@@ -61,6 +76,51 @@ def stage(code, clock=True, pd="0", cal="0", tone=(0.0, 10e6, 0.0)):
         "+ inp inn outp outn osc d0 d1 d2 d3 d4 d5 d6 d7 ibias_source ibias vdd vref vbench vrefb 0 stage_bench",
     ]
     return "\n".join(lines)
+
+
+def _first_rise(start):
+    """Local time of the free-running clock's first rising edge, seen from start, where the clock must be low."""
+    if not start:
+        return PERIOD / 2
+    if (start - PERIOD / 2) % PERIOD < PERIOD / 2 + EDGE:
+        raise ValueError(f"the clock is not low at {start * 1e9:.3f} ns")
+    return PERIOD / 2 + math.ceil((start - PERIOD / 2) / PERIOD) * PERIOD - start
+
+
+def sine(peak, frequency, delay, start=0.0):
+    """A sine source about 0.6 V that began at delay, seen from start."""
+    if start <= delay:
+        return f"sin(0.6 {peak:.6g} {frequency:.6g} {delay - start:.6g})"
+    phase = (360 * frequency * (start - delay)) % 360
+    return f"sin(0.6 {peak:.6g} {frequency:.6g} 0 0 {phase:.9g})"
+
+
+def pwl(points, start=0.0, scale=""):
+    """A PWL source of (time, value) points seen from start; with scale "vdd" the values are shares of vdd."""
+    points = [(float(time), float(value)) for time, value in points]
+    if not points or any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise ValueError("PWL points must be given in rising time")
+    times = numpy.array([time for time, _ in points])
+    values = numpy.array([value for _, value in points])
+    kept = [(0.0, float(numpy.interp(start, times, values)))] if start > 0 else []
+    kept += [(time - start, value) for time, value in points if time > start or (time == start == 0)]
+    text = " ".join(f"{time:.9g} {f'{{vdd*{value:.9g}}}' if scale == 'vdd' else f'{value:.9g}'}" for time, value in kept)
+    return f"pwl({text})"
+
+
+def shift_stretches(stretches, start):
+    """Clock stretches seen from start, without the pulses that rose before it; the clock must be low at start."""
+    if not start:
+        return stretches
+    shifted = []
+    for first, count in stretches:
+        rises = [first + index * PERIOD for index in range(int(count))]
+        if any(rise <= start < rise + PERIOD / 2 + EDGE for rise in rises):
+            raise ValueError(f"the clock is not low at {start * 1e9:.3f} ns")
+        later = [rise for rise in rises if rise > start]
+        if later:
+            shifted.append((later[0] - start, len(later)))
+    return shifted
 
 
 def clock_pulses(first, count=True):
@@ -103,22 +163,52 @@ WINDOW = 1.5e-6
 TONE_HZ = 10e6 + 1 / (4 * WINDOW)
 
 
-def stage_control(wave, longest=None):
-    """Control lines of the 0 dBFS run: average power after settling, and the waveform file."""
+def stage_control(part, start=0.0, longest=None):
+    """Control lines of one part of the 0 dBFS run: its waveform and its energy since its start."""
     stop = SETTLE + WINDOW
+    step = LONGEST if longest is None else longest
+    times = segments.checkpoints(start, stop, step)
     return "\n".join([
         "save outp outn inp inn d0 d1 d2 d3 d4 d5 d6 d7 vdd vref ibias vdd#branch vref#branch vibias#branch xbench.clk",
-        transient(stop, longest),
+        *segments.control(transient(stop - start, longest), start, times, part),
         "let vout = v(outp)-v(outn)",
         "let vin = v(inp)-v(inn)",
         "let power = -(i(vdd)*v(vdd)) - (i(vref)*v(vref)) + i(vibias)*v(ibias)",
-        f"meas tran power_avg avg power from={SETTLE:.6g} to={stop:.6g}",
+        "let energy = integ(power)",
         "let clk = v(xbench.clk)",
-        "linearize vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk",
-        f"wrdata {wave} vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk",
+        "linearize vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk energy",
+        f"wrdata {part}_wave.txt vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk",
+        f"wrdata {part}_energy.txt energy",
         "let settled = 1",
         "print settled",
     ])
+
+
+def stage_run(name, code, amplitude, seeds, place, longest=None, options=None):
+    """The 0 dBFS run, carried past any stiff stop: (stitched waveform, average power after settling, parts).
+
+    The power is the energy drawn from SETTLE to the end over that time, from
+    the integral of each part's raw time points. options replace TRANSIENT.
+    """
+    stop = SETTLE + WINDOW
+
+    def build(start, initial, part):
+        lines = [stage(code, clock=True, tone=(amplitude, TONE_HZ, 0.0), start=start), *seeds, *initial]
+        lines.append(f".options {TRANSIENT if options is None else options}")
+        return deck(f"stage at 0 dBFS from {start * 1e9:.3f} ns", "\n".join(lines), stage_control(part, start, longest))
+
+    parts = segments.run(name, build, stop, place, minutes=40)
+    waves = []
+    for part in parts:
+        wave = residue.read(place / f"{part.name}_wave.txt")
+        table = read_table(place / f"{part.name}_energy.txt", 2)
+        time, energy = table[:, 0], table[:, 1]
+        if len(time) != len(wave["time"]) or numpy.any(numpy.abs(time - wave["time"]) > 1e-15):
+            raise ReadingError(f"{part.name}: the energy and the waveform have different time points")
+        waves.append(wave | {"energy": energy})
+    wave = segments.stitch(waves, parts, cumulative=("energy",))
+    drawn = numpy.interp([SETTLE, stop], wave["time"], wave["energy"])
+    return wave, float(drawn[1] - drawn[0]) / (stop - SETTLE), parts
 
 
 def deck(title, body, control):
