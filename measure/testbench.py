@@ -19,13 +19,15 @@ PERIOD = 25e-9
 EDGE = 100e-12
 FULL_SCALE = 0.4
 
-# Whole-stage transients run on the trapezoidal rule with KLU and a 2.5 ns
-# largest step, which the method check holds against the gear reference
-# (sparse solver, 1 ns) at every corner. Other analyses keep the header's
-# options; KLU breaks .noise.
+# Whole-stage transients run on gear integration at a 1 ns largest step with
+# KLU, which the method check holds against the sparse solver at every
+# corner. The trapezoidal rule at 2.5 ns took 0.6 to 0.7 of the CPU time
+# but moved the peak residue by 6.5 and 30 points of full scale at the cold
+# corners (one flash decision near the top threshold). Other analyses keep
+# the header's options; KLU breaks .noise.
 STEP = 0.25e-9
-LONGEST = 2.5e-9
-TRANSIENT = "method=trap klu=1"
+LONGEST = 1e-9
+TRANSIENT = "method=gear klu=1"
 
 
 def bits(code):

@@ -112,3 +112,4 @@ def test_stage_clock_forms_keep_their_source_lines():
     assert testbench.clock_pulses(testbench.PERIOD / 2) + "\n" in testbench.stage(16, clock=True) + "\n"
     assert testbench.clock_pulses(testbench.PERIOD / 2, 3).endswith(" 3)")
     assert "vclk1" in testbench.stage(16, clock=[(12.5e-9, 2), (112.5e-9, 4)])
+
