@@ -41,13 +41,77 @@ xn2  out  mid  vss     vss     sg13_lv_nmos  w=2u  l=0.13u  ng=2
 .ends driver
 
 * ----------------------------------------------------------------------------
+* Next stage flash, lumped
+* ----------------------------------------------------------------------------
+* The next stage's eight comparators as one StrongArm front end, each device
+* the comparator's own with m=8, without the output buffers and SR latches,
+* which no input sees. One comparator kicks its pins in three parts: the
+* clock's (tail and inner nodes charging at evaluation, discharging at
+* reset), the input pair's imbalance, and the regeneration, whose sign
+* follows the decision. The first two are alike in all eight comparators and
+* add up to exactly eight times one. The third adds up to at most eight
+* times one, reached only when all eight decide the same way, and the lumped
+* front end always does: its threshold pair sits on one node at the
+* ladder's common-mode tap, so it decides on the sign of the input with the
+* weight of eight. Each tap of the real ladder holds one threshold gate of
+* either side, so when all eight decide alike their kicks cancel there as
+* they do on this one node.
+* m=8 copies each device with its junction areas. Widths and finger counts
+* scaled by eight instead left the common-mode kick 6% short of the flash's
+* (by hand, typical, schematic).
+.subckt next_flash inp inn clk vref vdd vss
+
+* clock inverter
+* Driven by the bench's clock edge itself, which switches it faster than a
+* real clock buffer would and so can only raise the kick. Through 450 ohm,
+* about the next stage's x8 clock buffer, the kick into the comparator
+* testbench's source fell by 4% and the stage testbench took only 1% fewer
+* Newton iterations (by hand, typical, schematic). The front end evaluates
+* about 0.3 ns ahead of a real next stage's flash phase.
+xmckp   clkb   clk    vdd    vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  m=8
+xmckn   clkb   clk    vss    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  m=8
+
+* tail switch and tail reset
+xmtail  tail   clkb   vdd    vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4  m=8
+xmtrst  tail   clkb   vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  m=8
+
+* input pairs, signal and threshold
+xmsn    left   inn    tail   vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=2  m=8
+xmtp    left   th     tail   vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=2  m=8
+xmsp    right  inp    tail   vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=2  m=8
+xmtn    right  th     tail   vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=2  m=8
+
+* cross-coupled latch
+xmlp    outl   outr   left   vdd  sg13_lv_pmos  w=2u    l=0.2u   ng=2  m=8
+xmrp    outr   outl   right  vdd  sg13_lv_pmos  w=2u    l=0.2u   ng=2  m=8
+xmln    outl   outr   vss    vss  sg13_lv_nmos  w=1u    l=0.2u   ng=1  m=8
+xmrn    outr   outl   vss    vss  sg13_lv_nmos  w=1u    l=0.2u   ng=1  m=8
+
+* reset to vss while clk is low
+xmrstl  outl   clkb   vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  m=8
+xmrstr  outr   clkb   vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  m=8
+xmrstil left   clkb   vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  m=8
+xmrstir right  clkb   vss    vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  m=8
+
+* output buffer inputs
+xwol    outl   vss    cparasitic  c=25f   $ eight inverter gates, estimate
+xwor    outr   vss    cparasitic  c=25f
+
+* threshold tap at three quarters of vref, the ladder's common mode
+xrtop   vref   th     vss  rppd      w=4u   l=7.5u
+xrbot1  th     bot1   vss  rppd      w=4u   l=7.5u
+xrbot2  bot1   bot2   vss  rppd      w=4u   l=7.5u
+xrbot3  bot2   vss    vss  rppd      w=4u   l=7.5u
+xcth    th     vss    cap_cmim  w=73u  l=73u   $ 8 pF, the eight taps' 1 pF
+.ends next_flash
+
+* ----------------------------------------------------------------------------
 * Next stage input network
 * ----------------------------------------------------------------------------
 * A copy of this stage's lattice, summing resistors and prefilter, its eight
-* DAC elements held at mid-scale (kit rppd to vref and vss), and the gates of
-* the eight comparators on each input: one 2u/0.5u PMOS of each signal pair,
-* lumped into one device held as in reset between decisions.
-.subckt next_stage inp inn code0 code1 code2 code3 code4 vref vdd vss
+* DAC elements held at mid-scale (kit rppd to vref and vss), and its flash as
+* the lumped front end above, clocked by the bench's clock edge.
+.subckt next_stage inp inn clk code0 code1 code2 code3 code4 vref vdd vss
 xlat   inp inn lp ln code0 code1 code2 code3 code4 vdd vss  lattice
 xpre   lp ln xp xn code0 code1 code2 code3 code4 vdd vss    prefilter
 xrp1   xp vref vss rppd w=0.5u l=13.9u
@@ -66,8 +130,7 @@ xrn5   xn vss  vss rppd w=0.5u l=13.9u
 xrn6   xn vss  vss rppd w=0.5u l=13.9u
 xrn7   xn vss  vss rppd w=0.5u l=13.9u
 xrn8   xn vss  vss rppd w=0.5u l=13.9u
-xgp    vss inp vss vdd sg13_lv_pmos w=16u l=0.5u ng=16
-xgn    vss inn vss vdd sg13_lv_pmos w=16u l=0.5u ng=16
+xflash inp inn clk vref vdd vss                             next_flash
 .ends next_stage
 
 * ----------------------------------------------------------------------------
@@ -96,7 +159,7 @@ xdut     inp inn outp outn d7 d6 d5 d4 d3 d2 d1 d0 clk pd code4 code3 code2 code
 * reference pin, through the package and its decoupling
 rref     vref     vrefpin  10
 cref     vrefpin  vss      100p
-xload    outp outn code0 code1 code2 code3 code4 vrefb vbench vss  next_stage
+xload    outp outn clk_in code0 code1 code2 code3 code4 vrefb vbench vss  next_stage
 
 * Power-up state of every latch
 * A perfectly symmetric latch found by an operating point sits at its

@@ -141,8 +141,16 @@ Each row testbench drives the stage through the bench models of
 benches/bench_models.sp: the transducer (0.6 V common mode, 50 ohm noiseless
 and 2 pF a side), a PMOS mirror into ibias, two-inverter drivers with 100 ps
 edges on every digital pin, the reference through 10 ohm with 100 pF at the
-pin, and a copy of the next stage's input network as the load. Testbenches that need a bank code run the calibration's search
-first (measure/search.py, measure/calibrate.py): most significant bit first,
+pin, and a copy of the next stage's input network as the load. That load
+holds the next stage's flash as one StrongArm front end with each device
+of the comparator eight times over, on a threshold tap of its own from the
+bench reference and clocked from the bench's clock edge, so that the
+kickback of eight comparators deciding alike reaches the outputs (at
+full-scale residue behind the OTA's output impedance, 2.1 and 3.5 mV at a
+pin on the rising and falling edges, and within 1% of the real flash's
+kickback without the lattice, next_stage_load testbench, typical,
+schematic). Testbenches that need a bank code run the
+calibration's search first (measure/search.py, measure/calibrate.py): most significant bit first,
 target count 259, half the bank's largest step (2.08%) above 256, with
 trial frequencies taken from the peak of the stage's response in AC runs,
 until the model's search replaces it. Each search first settles the stage
@@ -155,8 +163,7 @@ The oscillation testbench starts the calibration loop at codes 0 and 31
 and stops each run 450 ns after the output first reaches 90 mV. The ratio
 testbench opens the calibration loop at the transconductor's gates and
 compares its zero-phase crossing with the peak of |v(out)/v(X)| at codes 0,
-16 and 31. The next-stage load still has no clocked comparators (see
-signoff/pending).
+16 and 31.
 
 The wake-up testbench runs three power-down cycles in one transient,
 started from the search's settled state. In each, half a period of
