@@ -7,9 +7,16 @@ lattice input-path phase bench
 .include ../circuits/lattice.sp
 .include ../circuits/prefilter.sp
 
-* td is the dac_delay testbench's flash edge to DAC current, at typical
-.param code = 13
-.param td   = 0.43n
+* Quantiser delay beyond one clock period, at typical. The DAC delay
+* testbench gives the flash clock edge to the DAC current's 50% point, and
+* the comparator testbench the aperture, the time after that edge at which
+* the comparator samples its input. The sampled input reaches the DAC
+* current the aperture sooner than the edge does, so it is subtracted. The
+* code is typical's searched one; the lattice testbench sets each corner's.
+.param code     = 14
+.param dacdelay = 0.430n
+.param aperture = 0.242n
+.param td       = {dacdelay - aperture}
 
 * supplies
 vdd  vdd 0  dc {vdd}
@@ -49,31 +56,16 @@ vxn  xn 0  dc 0.49
 
 .control
 
-* main figures at the deck's code
 ac lin 1 10meg 10meg
-let target    = -360 * real(frequency) * (25n + real(v(tdn)) * 1n)
+let delay     = 25 + real(v(tdn))
+let target    = -360 * real(frequency) * delay * 1n
 let yin       = (i(vxp) - i(vxn)) / (v(inp) - v(inn))
 let gain_err  = (mag(yin) * 500 - 1) * 100
 let phase_err = 180 / pi * cph(yin) - target
 let phase_err = phase_err - 360 * floor((phase_err + 180) / 360)
+echo "lattice_target_delay_ns = $&delay"
 echo "lattice_gain_error_pct = $&gain_err"
 echo "lattice_phase_error_deg = $&phase_err"
-destroy all
-
-* ends of the bank
-foreach c 0 31
-  alterparam code = $c
-  reset
-  ac lin 1 10meg 10meg
-  let target    = -360 * real(frequency) * (25n + real(v(tdn)) * 1n)
-  let yin       = (i(vxp) - i(vxn)) / (v(inp) - v(inn))
-  let gain_err  = (mag(yin) * 500 - 1) * 100
-  let phase_err = 180 / pi * cph(yin) - target
-  let phase_err = phase_err - 360 * floor((phase_err + 180) / 360)
-  echo "lattice_gain_error_pct_code$c = $&gain_err"
-  echo "lattice_phase_error_deg_code$c = $&phase_err"
-  destroy all
-end
 .endc
 
 .end

@@ -4,7 +4,9 @@
 * The cross arms face the pins with their switch side, so the switch
 * junctions load the driven pins and only the off-bit residue loads out.
 * The fixed part and the LSB follow the resonator banks at twice their size,
-* so the lattice holds 38.9 pF wherever the resonator peaks at 10 MHz.
+* less the off-bit residue, so the lattice follows the code. Arms and banks
+* are centred on the quantiser delay at the codes that the search lands on,
+* which leave the resonator peak up to 1.5% below 10 MHz.
 
 .include cap_bank.sp
 .include bank_driver.sp
@@ -12,13 +14,13 @@
 .subckt lattice inp inn outp outn code0 code1 code2 code3 code4 vdd vss
 
 * series arms
-xrp  inp outp vss  rppd w=2u l=7.355u                  $ 985 ohm, trimmed for phase at 38.9 pF
-xrn  inn outn vss  rppd w=2u l=7.355u
+xrp  inp outp vss  rppd w=2u l=7.21u                   $ 967 ohm, with the banks centres the phase over the corners
+xrn  inn outn vss  rppd w=2u l=7.21u
 
 * cross arms
 xdrv code0 code1 code2 code3 code4 gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  bank_driver units=4
-xcp  outn inp gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  cap_bank nfixed=101.3 nlsb=2.2
-xcn  outp inn gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  cap_bank nfixed=101.3 nlsb=2.2
+xcp  outn inp gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  cap_bank nfixed=99.5 nlsb=2.16   $ 38.9 pF at code 14, 1.8% down to zero the gain error at typical
+xcn  outp inn gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  cap_bank nfixed=99.5 nlsb=2.16
 
 * wire loads
 xwip inp  vss  cparasitic c=40f                        $ crossing to the far bank

@@ -56,6 +56,17 @@ are from schematic simulations at the typical corner unless stated.
        fast as the NAND lifted the 24 um PMOS switch's gate.
      - The NOR's series PMOS are drawn at 0.3 um length: 76 ps between the
        PMOS turning off and the NMOS turning on.
+   * - The comparator's aperture read 0.229 ns at typical, 13 ps early
+     - The testbench's clock rose in 98 ps through two small inverters,
+       against 157 ps for the flash phase, and the aperture follows the edge
+       rate.
+     - The testbench's clock runs through the flash phase's buffers into
+       160 fF (0.242 ns; seven comparator instances in place of the
+       capacitor gave 0.241 ns).
+   * - The aperture search stopped on ``&vflip: no such variable``
+     - The trip point was read from the first transient's vectors after a
+       later transient, whose new plot hides them.
+     - The trip point is kept in a control variable.
 
 2. Input path and banks
 -----------------------
@@ -100,6 +111,15 @@ are from schematic simulations at the typical corner unless stated.
      - Lattice arms of 1 kohm and 38.9 pF with R_in near 210 ohm, which
        keeps R_in plus the lattice's output impedance at 500 ohm in
        magnitude (262 ohm a side at the lattice input).
+   * - The lattice read -1.27 degrees at typical and -1.83 at slow_cold once
+       the aperture was taken out of its target (0.188 ns beyond one period
+       against 0.430 ns)
+     - It had been trimmed at code 13 against the clock edge, while the
+       search lands on codes that leave the resonator peak 0.9 to 1.4%
+       below 10 MHz (code 14 at typical).
+     - Arms of 967 ohm and banks 1.8% smaller (99.5 fixed units, LSB 2.16):
+       -0.61 to +0.58 degrees at the searched codes, gain error +0.01% at
+       typical.
 
 3. Resonator
 ------------

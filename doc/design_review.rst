@@ -212,9 +212,16 @@ its case stands in signoff/pending under the key named.
      - The lattice was centred on the clock edge, not on the sampling
        instant.
      - medium
-     - The comparator testbench prints the aperture (0.03 to 0.54 ns over
-       the corners). The lattice is not re-centred yet.
-     - Open: lattice_centring.
+     - The comparator testbench prints the aperture (0.13 to 0.65 ns over
+       the corners, 0.242 ns at typical), and the lattice is centred on the
+       delay from that instant to the DAC current (25.188 ns at typical):
+       -0.61 to +0.58 degrees at the searched code over the corners. The
+       aperture moves more than the DAC delay, so slow_cold's own delay is
+       257 ps short of typical's, and the stage's own fundamental puts the
+       delay at typical about 0.11 ns beyond the target (open:
+       quantiser_delay_spread, lattice_target_delay).
+     - Lattice testbench at the searched code, every corner (by hand, no
+       row); comparator and dac_delay testbenches.
    * - 22
      - The wake-up measure passed a stage that never powered down.
      - medium

@@ -67,6 +67,37 @@ The ratio row compares the loop's AC zero-phase crossing with that peak;
 a settled transient runs about 1.5% below the crossing
 (oscillation_ratio_settled).
 
+The lattice was re-centred after that check (see the block figures
+below), which moves three rows of the table. The table below gives them
+before the change and after it (`signoff sim signoff/hatvane.toml tune`,
+and the same for gain and stage, each corner alone, schematic, this
+revision). The searched codes did not change.
+
+| figure | corner | before | after |
+|---|---|---|---|
+| resonator peak against 10 MHz | typical | -1.42% | -1.52% |
+| | slow_hot | -0.85% | -0.95% |
+| | slow_cold | -1.44% | -1.53% |
+| | fast_hot | -1.32% | -1.42% |
+| | fast_cold | -1.11% | -1.20% |
+| stage gain at 10 MHz | typical | 1.994 | 1.976 |
+| peak stage output, 0 dBFS tone | typical | 28.2% | 33.0% |
+
+The figures before the change are those of the whole check, except the
+peaks at slow_hot, fast_hot and fast_cold, which come from the searches
+that the lattice testbench ran on the previous lattice (the tune
+testbench's own search). The peak output rose because the stage testbench's tone
+lies 167 kHz above 10 MHz, where the lattice's phase error is 0.82 degrees
+higher than at 10 MHz. A least-squares fit of the output's fundamental
+against the input's, divided by the stage's AC gain at the tone, gives the
+phase mismatch between the paths: -0.07 degrees before the change and
++1.20 degrees after it (by hand, from the waveforms of the stage run above
+and of the same run on the previous lattice, 28.2%). Carried to 10 MHz
+with the lattice's own slope, that is -0.89 degrees before and +0.38
+degrees after, so the change brought the paths closer at 10 MHz but left
+the quantiser delay in the stage about 0.11 ns longer than the lattice's
+target (signoff/pending: lattice_target_delay).
+
 Noise is shared between the biquad's resistors (51.2% of the output noise
 power) and the OTA (46.0%); the DAC, prefilter and lattice take 1.2%,
 1.1% and 0.6% (noise testbench, typical). Calibration time and error, the
@@ -74,23 +105,66 @@ model's agreement and the logic's figures have no value yet, because the
 model and the calibration logic are not built.
 
 The block testbenches print the figures below at typical (`make blocks`,
-schematic, run on this revision). The comparator and DAC figures are
-those of the nominal sample; their mismatch has not been run.
+schematic, run on this revision; the comparator, DAC delay and lattice
+figures from `signoff sim signoff/hatvane.toml comparator` and the same for
+dac_delay and lattice at each corner, schematic, after the lattice change
+below). The comparator and DAC figures are those of the nominal sample;
+their mismatch has not been run.
 
 | block figure | target | typical, schematic | testbench |
 |---|---|---|---|
-| comparator offset, nominal sample | sigma at most 6 mV | -0.28 mV | comparator |
-| comparator decision time at 1 mV | 5 ns | 1.10 ns | comparator |
-| comparator kickback at the input | 2 mV | 1.37 mV | comparator |
+| comparator offset, nominal sample | sigma at most 6 mV | -0.30 mV | comparator |
+| comparator decision time at 1 mV | 5 ns | 1.11 ns | comparator |
+| comparator kickback at the input | 2 mV | 1.27 mV | comparator |
+| comparator aperture, input crossing at the pins after the flash clock edge | centred in the lattice | 0.242 ns | comparator |
 | ladder tap error, 99 uA from vref | 2 mV | 1.32 mV | ladder |
 | DAC element weight error, nominal sample | sigma at most 0.3% | 0.002% | dac_element |
 | flash clock edge to 50% of the DAC current, less half a period | centred in the lattice | 0.430 ns | dac_delay |
-| input-path phase against the quantiser path at 10 MHz, code 13, against the DAC delay above | 0.8 deg | 0.23 deg (gain +0.06%) | lattice |
+| input-path phase against the quantiser path at 10 MHz, searched code | 0.8 deg | -0.06 deg at code 14 (gain +0.01%) | lattice |
 | prefilter corner from a 321 ohm source, code 13 | 20 MHz +- 5% | 24.6 MHz | prefilter |
 | clock edge to the flash phase, one clock after the restart | | 0.34 ns | clock |
 | skew between the flash and DAC phases | 100 ps | 26 ps | clock |
 | stagger of the calibration switches, at cal and after a wake-up | at least one clock | 47.9 ns, 57.8 ns | clock |
 | restart after power-down to the first flash phase | | 33.0 ns | clock |
+
+The aperture is the time after the flash clock edge (clk through 0.6 V)
+at which an input crossing the +50 mV trip point at the pins still sets
+the decision. The comparator testbench finds it by bisection with a ramp as
+steep as a full-scale 10 MHz tone at mid-scale, and averages a rising and
+a falling ramp (0.254 and 0.230 ns at typical). Its clock runs through the
+flash phase's buffers into 160 fF, so that it rises in 157 ps as the flash
+phase does in the DAC delay testbench, because the aperture follows the
+edge rate. At the +150, +250 and +350 mV thresholds the aperture was
+0.227, 0.203 and 0.177 ns (by hand, typical, the same testbench with its
+threshold moved), so the fundamental of a full-scale tone sees 0.218 ns.
+
+The quantiser path delays the input by one clock period, plus the flash
+clock edge to the DAC current, less the aperture: 25.188 ns at typical.
+The lattice is centred on that delay. The lattice testbench runs the
+interim search at each corner and reads the input path at the searched
+code against 25.188 ns. The table below also gives the phase error
+against each corner's own quantiser delay (3.6 degrees per ns at 10 MHz).
+
+| corner | code | aperture | edge to DAC current | sampling to DAC current, beyond 25 ns | phase error, against 25.188 ns | against the corner's own delay | gain error |
+|---|---|---|---|---|---|---|---|
+| typical | 14 | 0.242 ns | 0.430 ns | 0.188 ns | -0.06 deg | -0.06 deg | +0.01% |
+| slow_hot | 2 | 0.442 ns | 0.600 ns | 0.158 ns | +0.44 deg | +0.33 deg | -11.57% |
+| slow_cold | 4 | 0.648 ns | 0.579 ns | -0.069 ns | -0.61 deg | -1.53 deg | -8.77% |
+| fast_hot | 27 | 0.133 ns | 0.318 ns | 0.185 ns | +0.58 deg | +0.57 deg | +10.10% |
+| fast_cold | 29 | 0.139 ns | 0.303 ns | 0.164 ns | +0.02 deg | -0.07 deg | +12.47% |
+
+Before the change the lattice, trimmed at code 13 against the edge to DAC
+current delay alone, read -1.27, -0.79, -1.83, -0.63 and -1.18 degrees at
+the same codes and corners (same testbenches, schematic, previous arms and
+banks). The arms went from 985 to 967 ohm and the banks' fixed parts and
+LSB down by 1.8%, which centres the phase over the corners and zeroes the
+gain error at typical. The gain error follows the resistor corner, as the
+DAC element weights do, so only its typical figure says how well the two
+paths match. The remaining spread comes from the search, which lands
+anywhere in a window one bank step wide. The aperture moves more over the
+corners than the DAC delay, so slow_cold's quantiser delay lies 257 ps
+below typical, against the 100 ps allowed for that spread (signoff/pending:
+quantiser_delay_spread).
 
 ## 2. Use
 
@@ -302,9 +376,11 @@ with flip-flops in the DAC and clock, had found the clock testbench
 counting edges from power-up, where the restart flops were unset (25.3 to
 25.5 ns at five corners); that was mended before this run.
 
-The lattice and prefilter testbenches read a fixed code 13, so their
-figures at crossed passives (up to 8.7 degrees of lattice phase) say
-nothing of the searched code; that is the open lattice_centring item. The
+The lattice and prefilter testbenches then read a fixed code 13, so their
+figures at crossed passives (up to 8.7 degrees of lattice phase) said
+nothing of the searched code. The lattice testbench now runs the search
+and has not been run at the crossed corners since, and the comparator
+figures above predate the testbench's flash-like clock. The
 DAC element's weight moves 8.5 to 10.7% from nominal wherever the passives
 leave typical, as the whole bank of resistors does.
 
