@@ -6,7 +6,7 @@ SHELL       := /bin/bash
 PYTHON  ?= python3
 CONFIG  := signoff/hatvane.toml
 ROWS    := tune gain stage noise wakeup powerdown stability oscillation
-BLOCKS  := clock comparator ladder dac_element dac_delay lattice prefilter resonator_ac
+BLOCKS  := clock comparator ladder dac_element dac_delay lattice prefilter resonator_ac next_stage_load
 CROSSED := comparator ladder dac_element dac_delay clock lattice prefilter stability tune powerdown
 
 .PHONY: all typical blocks layout layout-plot test check method-check crossed clean

@@ -245,10 +245,12 @@ its case stands in signoff/pending under the key named.
        which stops on a time step too small less often than 2.5 ns and so
        costs less. Latches in place of the DAC's and the clock's flip-flops
        (1097 to 890 MOS in the stage bench), a one-transient wake-up
-       testbench and source stepping in the oscillation deck followed. KLU
-       and the trapezoidal method failed at slow_cold and fast_cold, and
-       again at typical and slow_cold on the new logic. The whole check
-       still took 374 CPU-minutes in its testbenches.
+       testbench and source stepping in the oscillation deck followed.
+       Whole-stage transients now go on from a checkpoint after a stiff
+       stop instead of running again, and use KLU; the settling run and
+       the start-up deck use the trapezoidal rule at 2.5 ns. The
+       trapezoidal rule for the stage moved its peak residue by up to 30
+       points of full scale at fast_cold and is not used there.
      - CPU time per testbench in the README (scripts/cpu_table.py over
        the whole check); open: ci_cpu_budget.
    * - 25
@@ -263,8 +265,12 @@ its case stands in signoff/pending under the key named.
        out of the benches.
      - medium
      - vref through 10 ohm with 100 pF at the pin (bench models). The
-       clocked next-stage flash is not in the load yet.
-     - Every stage testbench; open: next_stage_flash_load.
+       next stage's flash is one StrongArm front end with each device of
+       the comparator eight times over, clocked from the bench's clock
+       edge, which bounds the kickback of eight comparators (within 1% of
+       the real flash's without the lattice). It adds 14 MOS and about 16%
+       to a whole-stage transient, from the extra steps after each edge.
+     - Every stage testbench; next_stage_load testbench.
    * - 27
      - The stiff retry was silent and doubled a run.
      - low
