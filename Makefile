@@ -8,8 +8,10 @@ CONFIG  := signoff/hatvane.toml
 ROWS    := tune gain stage noise wakeup powerdown stability oscillation
 BLOCKS  := clock comparator ladder dac_element dac_delay lattice prefilter resonator_ac
 CROSSED := comparator ladder dac_element dac_delay clock lattice prefilter stability tune powerdown
+CORNERS := typical,slow_hot,slow_cold,fast_hot,fast_cold
+MISMATCH ?= build/mismatch
 
-.PHONY: all typical blocks layout layout-plot test check method-check crossed clean
+.PHONY: all typical blocks mismatch layout layout-plot test check method-check crossed clean
 
 # stage at typical, results table
 all: typical
@@ -23,6 +25,11 @@ typical:
 blocks:
 	mkdir -p build
 	signoff sim $(CONFIG) $(BLOCKS) --corner typical -j 4 | tee build/blocks.log
+
+# comparator offset and DAC element weight spread, every corner, no rows
+mismatch:
+	mkdir -p $(dir $(MISMATCH))
+	signoff sim $(CONFIG) comparator_mismatch dac_mismatch --corner $(CORNERS) -j 2 --out $(MISMATCH) | tee $(MISMATCH).log
 
 # drawn resonator core, GDS and plot
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

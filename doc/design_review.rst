@@ -247,10 +247,13 @@ its case stands in signoff/pending under the key named.
    * - 25
      - Comparator offset under mismatch was never run.
      - medium
-     - Testbenches with many separate comparator and DAC element instances
-       in one deck were built once and taken back out with the rest of that
-       work, for their cost.
-     - Open: comparator_dac_mismatch.
+     - Block testbenches with 128 separate comparators (32 at each of the
+       +-50 and +-350 mV thresholds, each searching its own trip point in
+       five clocks) and 64 separate DAC elements in one deck each, run at
+       every corner outside the check. The offset sigma is 8.2 to 14.6 mV
+       at +-350 mV and 4.5 to 9.5 mV at +-50 mV over the corners, the
+       weight sigma 0.099%.
+     - make mismatch, figures in the README; open: comparator_offset_sigma.
    * - 26
      - The next stage's comparators and the reference's impedance were left
        out of the benches.

@@ -75,7 +75,8 @@ model and the calibration logic are not built.
 
 The block testbenches print the figures below at typical (`make blocks`,
 schematic, run on this revision). The comparator and DAC figures are
-those of the nominal sample; their mismatch has not been run.
+those of the nominal sample; their spread under mismatch is given in the
+next subsection.
 
 | block figure | target | typical, schematic | testbench |
 |---|---|---|---|
@@ -92,6 +93,45 @@ those of the nominal sample; their mismatch has not been run.
 | stagger of the calibration switches, at cal and after a wake-up | at least one clock | 47.9 ns, 57.8 ns | clock |
 | restart after power-down to the first flash phase | | 33.0 ns | clock |
 
+### Comparator and DAC mismatch
+
+Two block testbenches hold many separate instances in one deck, so that
+each instance draws its own devices. They switch the kit's corner sections
+to their mismatch twins at the header's fixed seed, so one run a corner
+gives every draw and each corner sees the same dies. The comparator
+testbench (comparator_mismatch) holds 32 comparators at each of the +50,
+-50, +350 and -350 mV thresholds. Each one searches its own trip point in
+five decisions on a 40 MHz clock, over +-32 mV at the +-50 mV thresholds
+and +-64 mV at the +-350 mV ones, to within 1 and 2 mV. The offset is the
+trip point less the threshold. The DAC testbench (dac_mismatch) holds 64
+elements and takes each one's differential step of settled current
+between its two codes from two operating points. Its figures are shares
+of the mean step.
+
+The run `make mismatch` (schematic, this revision) gave the figures below,
+in mV for the offsets. With 32 draws a sigma is known to about 13% and a
+mean to about a fifth of the sigma.
+
+| corner | offset at +50 mV, mean / sigma | at -50 mV | at +350 mV | at -350 mV | element weight sigma | worst element | CPU-minutes, comparator / DAC |
+|---|---|---|---|---|---|---|---|
+| typical | 0.09 / 5.67 | -0.16 / 6.37 | -2.92 / 10.27 | 3.94 / 10.83 | 0.099% | -0.25% | 5.2 / 0.4 |
+| slow_hot | -0.16 / 4.93 | -0.53 / 5.76 | -3.30 / 9.24 | 4.18 / 9.67 | 0.099% | -0.26% | 5.7 / 0.4 |
+| slow_cold | -0.45 / 4.47 | -0.71 / 5.05 | -3.50 / 8.16 | 4.36 / 8.62 | 0.099% | -0.25% | 6.5 / 0.4 |
+| fast_hot | 0.40 / 9.25 | -0.16 / 9.52 | -2.18 / 12.69 | 3.06 / 14.57 | 0.099% | -0.26% | 5.2 / 0.4 |
+| fast_cold | 0.10 / 7.05 | -0.53 / 7.65 | -2.55 / 11.24 | 2.94 / 12.30 | 0.099% | -0.25% | 5.2 / 0.4 |
+
+The element weight meets its target of 0.3% sigma at every corner. The
+offset sigma misses its target of 6 mV at the +-350 mV thresholds at every
+corner, and at -50 mV at typical and at both thresholds of +-50 mV at the
+fast corners (signoff/pending: comparator_offset_sigma). The search was
+checked on one comparator a threshold without mismatch at typical, by hand
+with eight decisions: it found the +50 mV trip at -0.72 mV, where the
+comparator testbench, run by hand the same way, finds -0.30 mV with its
+rising input and -0.66 mV with the input falling. The comparator keeps
+about 0.36 mV of hysteresis and the search lands within it. The cost
+follows the number of comparators times the decisions, and the whole
+`make mismatch` took 29.9 CPU-minutes.
+
 ## 2. Use
 
 The project needs `signoff`, the sign-off command installed on the machine,
@@ -105,6 +145,7 @@ make check         # tests of the measurement code, the core's layout, then sign
 make layout        # build/gds/resonator_core.gds from layout/resonator_core.py
 make layout-plot   # doc/resonator_core_layout.png from the GDS
 make blocks        # block testbenches at typical, figures without rows
+make mismatch      # comparator offset and DAC element weight under mismatch, every corner
 make method-check  # stage transient under the sign-off options against the gear reference, every corner
 make crossed       # shortest testbench of each block at the crossed corners
 ```
