@@ -133,7 +133,7 @@ def run(name, body, place=None, minutes=30, retry=True):
     try:
         return _run(name, body, place, minutes)
     except SimulationError as error:
-        if not retry or "Timestep too small" not in str(error) or STIFF in body:
+        if not retry or "Timestep too small" not in str(error) or TIGHT.search(body):
             raise
     RETRIES.append(name)
     first = pathlib.Path(place or folder()) / f"{name}.log"
@@ -145,6 +145,7 @@ def run(name, body, place=None, minutes=30, retry=True):
 
 
 STIFF = ".options reltol=1e-4"
+TIGHT = re.compile(r"^\s*\.options?\b.*\breltol\s*=\s*1e-0*4\b", re.I | re.M)
 RETRIES = []
 
 

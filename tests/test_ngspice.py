@@ -77,3 +77,16 @@ def test_hand_run_header_carries_the_options(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     text = ngspice.header()
     assert f".options {ngspice.options()}" in text and "mos_tt" in text
+
+
+def test_a_deck_already_at_the_tight_tolerance_is_not_run_again(monkeypatch):
+    calls = []
+
+    def fake(name, body, place, minutes):
+        calls.append(body)
+        raise ngspice.SimulationError("deck: ngspice failed (Timestep too small); see x.log")
+
+    monkeypatch.setattr(ngspice, "_run", fake)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run("x", "t\n.options method=trap reltol=1e-4\n.control\n.endc\n")
+    assert len(calls) == 1

@@ -303,43 +303,59 @@ tone's period pd falls (the three releases of a 400 ns hold gave 535.25 to
 phases, not a searched worst one.
 
 Every simulation takes its options from the `[spice]` table of its
-configuration: gear integration, the sparse solver and rshunt. A transient
-that stops on a time step too small is run once more at a relative
-tolerance of 1e-4; the retry is printed, its first log is kept, and
-`make check` lists every retry after each configuration. The whole-stage
-transients use a largest step of 1 ns, the gear reference's step. A 2.5 ns
-step was used before: against the 1 ns gear reference, full-length stage
-runs (`make method-check`, schematic) gave the figures below, but in the
-previous revision's whole check three of the fifteen stage runs at 2.5 ns
-stopped on a time step too small, 1 ns after a flash clock edge where
-several comparators flip at once, and each retry cost twice a whole run.
-At typical the stage testbench took 2762 CPU seconds with that retry and
-898 s at 1 ns with seeded operating points (`signoff sim
-signoff/hatvane.toml stage --corner typical --samples 0`, schematic);
-fast_cold took 875 s and slow_cold 1028 s at 1 ns, with no retry. The stage
-and noise testbenches start their operating point from the settled state
-of their own search, which saved about 100 s of gmin stepping in each.
+configuration: gear integration, the sparse solver and rshunt. The
+whole-stage transients of the stage, method-check and wake-up testbenches
+add KLU (measure/testbench.py), which the method check below holds against
+the sparse solver; .noise keeps the sparse solver, which KLU breaks. The
+settling run before each search, which only seeds operating points, and
+the start-up deck run on the trapezoidal rule with KLU at a 2.5 ns step:
+the same settled state within 1.4 mV at typical, slow_cold and fast_hot,
+and start-up times 0.12 ns longer at typical and slow_hot, for 0.72 and
+0.75 of the CPU time (by hand, schematic, before the lattice and load
+changes of this revision).
+
+A whole-stage transient now and then stops on a time step too small a few
+picoseconds after a clock edge, at an instant that belongs to that one run:
+a 0.1% change of a bench capacitor or a tolerance takes the same deck past
+it (design failures, simulation cost). These transients therefore save
+every named node's voltage every 100 ns, 4 ns after a falling clock edge,
+and a stopped run goes on from its last checkpoint in a new run whose
+sources are shifted by that time, its operating point holding every named
+node at the saved voltage (measure/segments.py). The wake-up testbench
+saves no state in power-down, where an ngspice resume stops at once. Each
+stop is printed on stderr, and `make check` lists them after each
+configuration. Only a stop before the first checkpoint runs again from the
+start at a relative tolerance of 1e-4. A stopped toy run carried on this
+way lies within 0.1 mV of an unbroken one (tests/test_segments.py), and
+with checkpoints the typical stage run gave the same peak residue and
+power as the whole check before them (28.228% and 4.287 mW, `signoff sim
+signoff/hatvane.toml stage --corner typical --samples 0`, schematic, before
+the lattice and load changes). In the method check below, the fast_cold
+reference stopped once and went on from its checkpoint.
+
+The method check (`make method-check`, schematic, this revision) runs the
+0 dBFS stage transient under the sign-off options and under the gear
+reference with the sparse solver, both at 1 ns, at the searched code of
+each corner:
 
 | corner | code | peak output, reference | shift, points of full scale | rms difference | flash decisions differing | CPU time against the reference |
 |---|---|---|---|---|---|---|
-| typical | 20 | 38.27% | -0.06 | 2.5 mV | 0 of 59 | 0.86 |
-| slow_hot | 7 | 32.06% | -0.61 | 2.1 mV | 0 | 0.89 |
-| slow_cold | 9 | 40.98% | -0.10 | 2.0 mV | 0 | 0.84 |
-| fast_hot | 26 | 35.47% | +0.02 | 2.5 mV | 0 | 0.93 |
-| fast_cold | 29 | 30.63% | +0.00 | 2.7 mV | 0 | 0.90 |
+| typical | 14 | 33.09% | 0.00 | 0.000 mV | 0 of 59 | 0.89 |
+| slow_hot | 2 | 34.20% | 0.00 | 0.009 mV | 0 | 0.91 |
+| slow_cold | 4 | 29.57% | -0.01 | 0.025 mV | 0 | 0.89 |
+| fast_hot | 27 | 37.39% | 0.00 | 0.000 mV | 0 | 0.90 |
+| fast_cold | 29 | 34.91% | 0.00 | 0.000 mV | 0 | 0.90 |
 
-These runs were made on the schematic as it stood before the flash, DAC,
-OTA and transconductor changes of this revision, and the codes at typical,
-slow_hot and slow_cold came from a trial search on the biquad's own peak,
-which was dropped (see design failures); the comparison holds the circuit
-and the code fixed within each corner. At typical the changes
-were also timed one at a time (`method_steps`): KLU gave 0.88 of the
-reference's CPU time with an identical waveform, the trapezoidal method
-with KLU 0.71 with one flash decision changed, and both with the 2.5 ns
-step 0.61 with two changed. Neither was adopted, because with KLU the
-transient's operating point failed at slow_cold and the trapezoidal run
-stopped on a time step too small at fast_cold. KLU has not been tried again
-since the operating points are seeded.
+The trapezoidal rule with KLU at a 2.5 ns step, checked the same way on
+the revision before the lattice and load changes, took 0.61 to 0.72 of the
+reference's CPU time and agreed within 0.32 points of full scale at
+typical, slow_hot and fast_hot, but moved the peak residue by +6.50 points
+at slow_cold and +30.09 at fast_cold. At fast_cold the input crossed the
++350 mV threshold 2 mV above it at a flash edge, the two runs decided that
+comparator differently, and the output carried one DAC step more for a
+clock period. Such a decision lies within any comparator's offset, so the
+peak residue at full scale depends on it; the 1% agreement asked of a
+method cannot be met there, and the stage stays on gear.
 
 The CPU time of each row testbench over that whole check, written by
 `python3 scripts/cpu_table.py build/signoff/hatvane build/signoff/resonator`
