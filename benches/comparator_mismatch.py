@@ -103,11 +103,6 @@ def control_lines():
 
 
 def offsets():
-    # signoff loads the kit's plain corner sections in a corner run, and
-    # their _mismatch twins with a seed of their own only in a sample run
-    # (--samples). The twins are switched on here, so that one corner run
-    # draws every comparator's devices from the header's fixed seed, and every
-    # corner sees the same dies.
     deck = "\n".join([
         "Comparator offsets under mismatch",
         mismatch.with_mismatch(ngspice.header()),

@@ -48,11 +48,6 @@ def control_lines(vdd):
 
 
 def weights():
-    # signoff loads the kit's plain corner sections in a corner run, and
-    # their _mismatch twins with a seed of their own only in a sample run
-    # (--samples). The twins are switched on here, so that one corner run
-    # draws every element's devices from the header's fixed seed, and every
-    # corner sees the same dies.
     deck = "\n".join([
         "DAC element weights under mismatch",
         mismatch.with_mismatch(ngspice.header()),

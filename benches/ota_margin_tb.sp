@@ -40,7 +40,7 @@ vsp    sxp    0      0.49
 vsn    sxn    0      0.49
 xrxp   sxp    xp     vss  rppd  w=4u  l=4.7u                          $ 321 ohm
 xrxn   sxn    xn     vss  rppd  w=4u  l=4.7u
-xload  outp outn low low low low high vrefb vdd vss  next_stage
+xload  outp outn vss low low low low high vrefb vdd vss  next_stage
 
 * ---------------------------------------------------------------------------
 * device under test

@@ -52,7 +52,7 @@ xcxn   xn     vss    cap_cmim  w=115.5u  l=115.5u
 * next stage input network
 * ---------------------------------------------------------------------------
 vrefb  vrefb  0      {vref}
-xload  outp outn c0 c1 c2 c3 c4 vrefb vdd vss  next_stage
+xload  outp outn vss c0 c1 c2 c3 c4 vrefb vdd vss  next_stage
 
 * ---------------------------------------------------------------------------
 * resonator with its loops opened

@@ -347,6 +347,21 @@ are from schematic simulations at the typical corner unless stated.
        slow_cold (method check, schematic)
      - Not analysed. The gear reference went through at all five corners.
      - Rejected; the sign-off stays on gear with the sparse solver.
+   * - The wake-up testbench stopped on a time step too small at its first
+       checkpoint, and again at the tighter tolerance
+     - An ngspice resume after a stop stops at once while pd is high (at
+       104, 114 and 204 ns in the hold, by hand, typical); the same deck
+       resumes in the clocked part and without the pd pulse.
+     - The wake-up testbench saves no state from pd's rise to its fall.
+   * - The trapezoidal rule with KLU at 2.5 ns moved the stage's peak
+       residue by +6.50 points of full scale at slow_cold and +30.09 at
+       fast_cold against the gear reference (method check, schematic)
+     - One flash decision, with the input 2 mV above the +350 mV threshold
+       at the edge, went the other way, and the output carried one DAC
+       step more for a clock period. Any change of method or step can move
+       such a decision.
+     - The stage stays on gear at 1 ns, with KLU (identical decisions at
+       every corner).
    * - The clock testbench gave a flash delay of 25.3 ns at most corners
        and 0.34 ns at fs (crossed corners)
      - It counted the fourth edge from t = 0, and the restart flops power

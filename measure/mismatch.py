@@ -23,9 +23,13 @@ SEED = re.compile(r"^\s*\.options?\b.*\bseed\s*=", re.I | re.M)
 def with_mismatch(header, seed=1):
     """The header with every kit corner section switched to its _mismatch twin.
 
-    The twins carry the same corner parameters and add the kit's agauss draws,
-    one per instance. A header without a seed of its own gets this one, since
-    ngspice otherwise seeds from the clock and no two runs would agree.
+    signoff loads the plain corner sections in a corner run, and the twins
+    with a seed of their own only in a sample run (--samples). Switched on
+    here, one corner run draws every instance's devices from the header's
+    fixed seed, and every corner sees the same dies. The twins carry the same
+    corner parameters and add the kit's agauss draws, one per instance. A
+    header without a seed of its own gets this one, since ngspice otherwise
+    seeds from the clock and no two runs would agree.
     """
     found = []
 
