@@ -250,7 +250,10 @@ its case stands in signoff/pending under the key named.
        stop instead of running again, and use KLU; the settling run and
        the start-up deck use the trapezoidal rule at 2.5 ns. The
        trapezoidal rule for the stage moved its peak residue by up to 30
-       points of full scale at fast_cold and is not used there.
+       points of full scale at fast_cold and is not used there. The whole
+       check took 291.9 CPU-minutes in its testbenches against 373.5, with
+       the clocked next-stage flash adding about 16% to each whole-stage
+       transient.
      - CPU time per testbench in the README (scripts/cpu_table.py over
        the whole check); open: ci_cpu_budget.
    * - 25

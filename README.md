@@ -37,65 +37,50 @@ the calibration logic open) and SIGNOFF PASS for the core.
 
 | figure | limit | typical, schematic | worst over the corners, schematic | testbench |
 |---|---|---|---|---|
-| resonator peak against 10 MHz at the searched code | +-2% | -1.42% (code 14, 9.858 MHz) | -1.44% at slow_cold | tune |
-| stage gain at 10 MHz | 1.9 to 2.1 at typical, 1.8 to 2.2 over corners | 1.994 | 1.964 (slow_cold) to 2.038 (fast_hot) | gain |
-| peak stage output, 0 dBFS tone, share of full scale | 80% | 28.2% | 32.4% at fast_hot | stage |
-| the same over ten mismatch samples at typical | 80% | | 39.8% (sample 9) | stage |
+| resonator peak against 10 MHz at the searched code | +-2% | -1.52% (code 14, 9.848 MHz) | -1.53% at slow_cold | tune |
+| stage gain at 10 MHz | 1.9 to 2.1 at typical, 1.8 to 2.2 over corners | 1.976 | 1.947 (slow_cold) to 2.019 (fast_hot) | gain |
+| peak stage output, 0 dBFS tone, share of full scale | 80% | 33.1% | 37.4% at fast_hot | stage |
+| the same over ten mismatch samples at typical | 80% | | 44.8% (sample 9) | stage |
 | power from vdd, vref and ibias (typical row) | 6 mW | 4.29 mW | | stage |
-| input-referred noise, 7.5 to 12.5 MHz (.noise estimate) | 100 uVrms (stretch 70) | 63.1 uVrms | 76.0 uVrms at slow_hot | noise |
-| wake-up to 1% settled from a full-scale entry, worst of three releases | 500 ns | 331.5 ns | 391.0 ns at slow_hot | wakeup |
-| power-down current (the row is at fast_hot) | 10 uA | | 8.47 uA | powerdown |
-| differential loop phase margin, worse of codes 0 and 31 | 45 deg | 61.3 deg | 52.3 deg at fast_cold | stability |
-| common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 92.5 deg | 82.2 deg at fast_cold | stability |
-| calibration oscillator start-up, worst of codes 0 and 31 | 2000 ns | 187 ns (code 31) | 287 ns at slow_hot | oscillation |
-| calibration loop zero-phase crossing over the peak of out over X, codes 0, 16, 31 | 0.995 to 1.005 | 1.0007 to 1.0008 | 0.9995 (fast_hot) to 1.0016 (fast_cold) | oscillation_ratio |
+| input-referred noise, 7.5 to 12.5 MHz (.noise estimate) | 100 uVrms (stretch 70) | 63.6 uVrms | 76.6 uVrms at slow_hot | noise |
+| wake-up to 1% settled from a full-scale entry, worst of three releases | 500 ns | 331.5 ns | 391.3 ns at slow_hot | wakeup |
+| power-down current (the row is at fast_hot) | 10 uA | | 8.50 uA | powerdown |
+| differential loop phase margin, worse of codes 0 and 31 | 45 deg | 61.5 deg | 52.5 deg at fast_cold | stability |
+| common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 92.3 deg | 81.9 deg at fast_cold | stability |
+| calibration oscillator start-up, worst of codes 0 and 31 | 2000 ns | 188 ns (code 31) | 287 ns at slow_hot | oscillation |
+| calibration loop zero-phase crossing over the peak of out over X, codes 0, 16, 31 | 0.995 to 1.005 | 1.0002 to 1.0003 | 0.9990 (fast_hot) to 1.0012 (fast_cold) | oscillation_ratio |
 | calibration loop gain at that crossing | at least 1.5 | 2.24 to 2.32 | 2.11 at slow_hot | oscillation_ratio |
-| core's differential loop margin, extracted layout | 45 deg | 59.1 deg | 50.2 deg at fast_cold | core_loop (resonator.toml) |
+| core's differential loop margin, extracted layout | 45 deg | 59.3 deg | 50.4 deg at fast_cold | core_loop (resonator.toml) |
 
 The searched codes were 14, 2, 4, 27 and 29 at typical, slow_hot,
 slow_cold, fast_hot and fast_cold. Every stage run, at the corners and in
 the samples, saw all nine flash levels and no wrong flash decision away
 from a threshold, with the input at 102.5 to 103.0% of full scale (the
-source is set from the pin voltage of an AC run); the testbench now fails
-a run that misses any of these. Before each wake-up release the output
-was 1.9 to 6.1% of the steady amplitude (void above 10%). The noise stretch limit
-of 70 uVrms is missed at slow_hot (76.0) and fast_hot (70.6). The biquad's
-own peak, |v(out)/v(X)|, lies 9.7 to 10.5% above the stage's at the five
+source is set from the pin voltage of an AC run); the testbench fails a
+run that misses any of these. Before each wake-up release the output was
+2.6 to 8.0% of the steady amplitude (void above 10%), against 1.9 to 6.1%
+before the next-stage flash joined the load. The noise stretch limit of
+70 uVrms is missed at slow_hot (76.6) and fast_hot (71.2). The biquad's
+own peak, |v(out)/v(X)|, lies 9.8 to 10.6% above the stage's at the five
 corners (tune testbench); the calibration loop sits on that peak, the
 interim search on the stage's (signoff/pending: biquad_peak_definition).
 The ratio row compares the loop's AC zero-phase crossing with that peak;
 a settled transient runs about 1.5% below the crossing
-(oscillation_ratio_settled).
+(oscillation_ratio_settled). One stage run, fast_cold, stopped on a time
+step too small at 1804.1 ns and went on from its checkpoint at 1704.1 ns.
 
-The lattice was re-centred after that check (see the block figures
-below), which moves three rows of the table. The table below gives them
-before the change and after it (`signoff sim signoff/hatvane.toml tune`,
-and the same for gain and stage, each corner alone, schematic, this
-revision). The searched codes did not change.
-
-| figure | corner | before | after |
-|---|---|---|---|
-| resonator peak against 10 MHz | typical | -1.42% | -1.52% |
-| | slow_hot | -0.85% | -0.95% |
-| | slow_cold | -1.44% | -1.53% |
-| | fast_hot | -1.32% | -1.42% |
-| | fast_cold | -1.11% | -1.20% |
-| stage gain at 10 MHz | typical | 1.994 | 1.976 |
-| peak stage output, 0 dBFS tone | typical | 28.2% | 33.0% |
-
-The figures before the change are those of the whole check, except the
-peaks at slow_hot, fast_hot and fast_cold, which come from the searches
-that the lattice testbench ran on the previous lattice (the tune
-testbench's own search). The peak output rose because the stage testbench's tone
-lies 167 kHz above 10 MHz, where the lattice's phase error is 0.82 degrees
-higher than at 10 MHz. A least-squares fit of the output's fundamental
-against the input's, divided by the stage's AC gain at the tone, gives the
-phase mismatch between the paths: -0.07 degrees before the change and
-+1.20 degrees after it (by hand, from the waveforms of the stage run above
-and of the same run on the previous lattice, 28.2%). Carried to 10 MHz
-with the lattice's own slope, that is -0.89 degrees before and +0.38
-degrees after, so the change brought the paths closer at 10 MHz but left
-the quantiser delay in the stage about 0.11 ns longer than the lattice's
+Against the previous whole check, the lattice was re-centred and the
+next-stage flash joined the load. The peak output at typical rose from
+28.2% to 33.1%, because the stage testbench's tone lies 167 kHz above
+10 MHz, where the re-centred lattice's phase error is 0.82 degrees higher
+than at 10 MHz. A least-squares fit of the output's fundamental against
+the input's, divided by the stage's AC gain at the tone, gives the phase
+mismatch between the paths: -0.07 degrees before the lattice change and
++1.20 degrees after it (by hand, typical, schematic, from the stage runs
+on the two lattices without the new load). Carried to 10 MHz with the
+lattice's own slope, that is -0.89 degrees before and +0.38 degrees
+after, so the change brought the paths closer at 10 MHz but left the
+quantiser delay in the stage about 0.11 ns longer than the lattice's
 target (signoff/pending: lattice_target_delay).
 
 Noise is shared between the biquad's resistors (51.2% of the output noise
@@ -366,49 +351,35 @@ ngspice on a core of its own):
 
 | configuration | testbench | runs | CPU-minutes |
 |---|---|---|---|
-| hatvane | gain | 5 | 5.2 |
-| hatvane | noise | 5 | 5.9 |
-| hatvane | oscillation | 5 | 43.6 |
-| hatvane | oscillation_ratio | 5 | 5.9 |
-| hatvane | powerdown | 1 | 1.5 |
-| hatvane | stability | 5 | 4.2 |
-| hatvane | stage | 15 | 212.4 |
-| hatvane | tune | 5 | 4.8 |
-| hatvane | wakeup | 5 | 80.1 |
-| resonator | core_loop | 5 | 9.9 |
-| all | | | 373.5 |
+| hatvane | gain | 5 | 4.0 |
+| hatvane | noise | 5 | 4.2 |
+| hatvane | oscillation | 5 | 27.1 |
+| hatvane | oscillation_ratio | 5 | 5.6 |
+| hatvane | powerdown | 1 | 1.1 |
+| hatvane | stability | 5 | 3.6 |
+| hatvane | stage | 15 | 163.1 |
+| hatvane | tune | 5 | 3.1 |
+| hatvane | wakeup | 5 | 73.1 |
+| resonator | core_loop | 5 | 7.0 |
+| all | | | 291.9 |
 
-The whole `.ci/run` took 69.6 minutes on 8 cores and 377.9 CPU-minutes of
+The whole `.ci/run` took 45.3 minutes on 8 cores and 298.9 CPU-minutes of
 user time (`time`); the rest of it is the tests, the layout, DRC, LVS,
-extraction and the two faults' runs. That is more than twice the budget of
-180 CPU-minutes (signoff/pending: ci_cpu_budget). Other simulations shared
-the machine during that run (a load of about 10 on 8 cores), which
-lengthens the deck testbenches' figures, since those are elapsed times.
-The stage testbench's 15 runs take 57% of the table's total: 665 to 740
-CPU seconds each, search included, and 1742 s and 1902 s for slow_cold
-and mismatch sample 7, which stopped on a time step too small (at 113.8 ns
-at slow_cold) and ran again at the tighter tolerance. Without those two
-retries the stage testbench would take about 175 CPU-minutes.
-
-The stage holds fewer transistors than in the previous whole check: the
-DAC elements' flip-flops became latches with shared phases and decode
-gates that drive the switches (448 to 276 MOS), and the clock block's
-flops became latches (190 to 109 MOS), while the comparators' reset to
-mid-scale and the resonator's power-down switches added 46, so the stage
-bench holds 890 MOS against 1097. perf puts two thirds of a whole-stage transient in the
-PSP model and its maths library, so the cost follows the MOS count; the
-same 300 ns of the typical stage took 97.4 CPU seconds against 120.6 s
-before (7041 to 6406 Newton iterations, 1598 to 1575 time points, the old
-and new decks run by hand one after the other). The wake-up testbench now
-enters power-down from full scale three times in one 3.9 us transient, and
-the oscillation deck goes straight to source stepping for its operating
-points (480 CPU seconds against 659 s for the typical run, `signoff sim
-signoff/hatvane.toml oscillation --corner typical`, schematic). The
-trapezoidal method with KLU, tried again on the new logic at the five
-corners (the method-check testbench under a copy of the configuration
-with those options), stopped on a time step too small at typical and at
-slow_cold, so the sign-off stays on gear with
-the sparse solver.
+extraction and the two faults' runs. That is still more than the budget
+of 180 CPU-minutes (signoff/pending: ci_cpu_budget), and a 2-core machine
+would take about 150 minutes. The previous whole check took 373.5
+CPU-minutes in the same testbenches. The stage testbench's 15 runs take
+586 to 799 CPU seconds each, search included, with one stiff stop carried
+on from its checkpoint (fast_cold) instead of two runs repeated at the
+tighter tolerance. The savings came from the checkpoints, KLU (0.89 to
+0.91 of the CPU time, method check above), the trapezoidal settling run
+and start-up deck, while the next-stage flash in the load added 14 MOS
+(904 in the stage bench) and about 16% to each whole-stage transient,
+from the extra steps after each clock edge (300 ns of the typical stage,
+by hand, 6392 to 7444 Newton iterations). perf puts two thirds of a
+whole-stage transient in the PSP model and its maths library, and the
+cost follows the MOS count and the Newton iterations, which the bursts
+after the clock edges set.
 
 ## 5. Crossed corners
 
