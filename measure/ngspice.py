@@ -141,7 +141,12 @@ def run(name, body, place=None, minutes=30, retry=True):
         first.replace(first.with_name(f"{name}_stiff.log"))
     print(f"stiff retry: {name} stopped on a time step too small and runs again at reltol 1e-4 "
           f"(first log kept as {name}_stiff.log)", file=sys.stderr, flush=True)
-    return _run(name, body.replace("\n.control\n", f"\n{STIFF}\n.control\n", 1), place, minutes)
+    return _run(name, tightened(body), place, minutes)
+
+
+def tightened(body):
+    """The deck at the tighter relative tolerance of STIFF."""
+    return body.replace("\n.control\n", f"\n{STIFF}\n.control\n", 1)
 
 
 STIFF = ".options reltol=1e-4"

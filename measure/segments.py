@@ -27,8 +27,9 @@ from . import ngspice
 SPACING = 100e-9
 PHASE = 4e-9
 
-# Going on from the same checkpoint twice means no progress; that part then
-# runs at the tighter tolerance of ngspice.STIFF instead.
+# Most parts of one run, stopped ones and tight-tolerance reruns included.
+# A part that stops before its first checkpoint runs again from its own
+# start at the tighter tolerance of ngspice.STIFF.
 LIMIT = 6
 
 Part = collections.namedtuple("Part", "name start end")
@@ -123,7 +124,7 @@ def run(name, build, stop, place=None, minutes=30):
             old.unlink()
         text = build(start, initial, part)
         if stiff:
-            text = text.replace("\n.control\n", f"\n{ngspice.STIFF}\n.control\n", 1)
+            text = ngspice.tightened(text)
         try:
             ngspice.run(part, text, place, minutes, retry=False)
         except ngspice.SimulationError as error:
