@@ -11,23 +11,23 @@ CROSSED := comparator ladder dac_element dac_delay clock lattice prefilter stabi
 CORNERS := typical,slow_hot,slow_cold,fast_hot,fast_cold
 MISMATCH ?= build/mismatch
 
-.PHONY: all typical blocks mismatch layout layout-plot test check method-check crossed clean
+.PHONY: all typical blocks mismatch layout extract layout-plot test check method-check crossed clean
 
 # stage at typical, results table
 all: typical
 
-typical:
+typical: extract
 	mkdir -p build
 	signoff sim $(CONFIG) $(ROWS) --corner typical --samples 0 -j 8 | tee build/typical.log
 	$(PYTHON) scripts/results.py build/typical.log
 
 # block benches at typical, no rows
-blocks:
+blocks: extract
 	mkdir -p build
 	signoff sim $(CONFIG) $(BLOCKS) --corner typical -j 4 | tee build/blocks.log
 
 # comparator offset and DAC element weight spread, every corner, no rows
-mismatch:
+mismatch: extract
 	mkdir -p $(dir $(MISMATCH))
 	signoff sim $(CONFIG) comparator_mismatch dac_mismatch --corner $(CORNERS) -j 2 --out $(MISMATCH) | tee $(MISMATCH).log
 
@@ -42,6 +42,12 @@ layout:
 	mkdir -p build/tmp/layout
 	TMPDIR=$(CURDIR)/build/tmp/layout klayout -zz -r layout/resonator_core.py
 
+# Every stage testbench simulates the extracted core, with the fingers that
+# Magic writes one by one merged into devices (signoff/hatvane.toml).
+extract: layout
+	signoff extract signoff/resonator.toml resonator_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/resonator_core.spice build/merged/resonator_core.spice
+
 layout-plot: layout
 	mkdir -p build/tmp/plot
 	TMPDIR=$(CURDIR)/build/tmp/plot klayout -zz -r layout/plot.py
@@ -52,20 +58,20 @@ test:
 
 # whole check, as CI runs it: every configuration in signoff/
 # Every stiff stop, carried on from a checkpoint or run again, is listed.
-check: test layout
+check: test extract
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config; \
 	    grep -rhsE "^stiff (retry|stop)" build/signoff/$$(basename $$config .toml) || echo "no stiff stop in $$config"; \
 	done
 
 # stage transient under the sign-off options against the gear reference, every corner
-method-check:
+method-check: extract
 	mkdir -p build
 	signoff sim $(CONFIG) method_check --corner typical,slow_hot,slow_cold,fast_hot,fast_cold -j 5 | tee build/method_check.log
 
 # shortest testbench of each block at the crossed corners, once, recorded;
 # a testbench that fails there is recorded and the next set still runs
-crossed:
+crossed: extract
 	mkdir -p build
 	-signoff sim records/crossed.toml $(CROSSED) -j 8 --out build/crossed | tee build/crossed.log
 	-signoff sim $(CONFIG) $(CROSSED) --corner fast_hot --at vdd=1.14 -j 8 --out build/crossed_fast_low | tee -a build/crossed.log

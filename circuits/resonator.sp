@@ -21,13 +21,6 @@ xsha_p ap     pdb   an    vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
 xshv_n vgp    pd    vgn   vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
 xshv_p vgp    pdb   vgn   vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
 
-* Wire loads of the core's nets, estimate. The drawn core has none of its own;
-* the schematic stage keeps these until the stage simulates the extracted core.
-xwvp   vgp   vss  cparasitic  c=30f
-xwvn   vgn   vss  cparasitic  c=30f
-xwop   outp  vss  cparasitic  c=60f
-xwon   outn  vss  cparasitic  c=60f
-
 * ---------------------------------------------------------------------------
 * biquad resistors
 * ---------------------------------------------------------------------------

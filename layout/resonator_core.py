@@ -380,8 +380,8 @@ mim(CC_X - 50.0, CHANNEL_BOTTOM + 8.0, 16.3, "outn", "sense")
 # ---------------------------------------------------------------------------
 # Capacitor banks below the NMOS row
 # ---------------------------------------------------------------------------
-# Each bank is a 9 x 9 common-centroid core of 79 units and one dummy pair,
-# in a ring of dummy units. Every
+# Each bank is a 9 x 9 common-centroid core of 77 units and two dummy
+# pairs, in a ring of dummy units. Every
 # group is point-symmetric about the centre unit, which is bit 0. Dummies
 # are shorted to the top plate. Bottom plates drop to six Metal4 tracks in
 # the gap below their row, which join Metal5 columns beside the array.
@@ -394,9 +394,9 @@ def centroid_order():
             if (row, column) < (GRID - 1 - row, GRID - 1 - column)]
     centre = (GRID - 1) / 2
     half.sort(key=lambda place: ((place[0] - centre) ** 2 + (place[1] - centre) ** 2, place))
-    corners = [(1, 1)]
+    corners = [(1, 1), (1, GRID - 2)]
     order = {(int(centre), int(centre)): "bot0"}
-    targets = {"bot1": 1, "bot2": 2, "bot3": 4, "bot4": 8, "minus": 24}
+    targets = {"bot1": 1, "bot2": 2, "bot3": 4, "bot4": 8, "minus": 23}
     given = {group: 0 for group in targets}
     rest = [place for place in half if place not in corners]
     for count, place in enumerate(rest, start=1):
@@ -421,6 +421,7 @@ for bank, (column, level) in BANK_PLACES.items():
     bottom = ARRAY_TOP - (level + 1) * ARRAY_H - level * 12.0
     wiring = ZONES[column][0] + (15.0 if level == 0 else 1.0)
     columns = {group: wiring + 0.3 + 1.4 * number for number, group in enumerate(GROUPS)}
+    lowest = {}
     for row in range(GRID):
         for place in range(GRID):
             group = ORDER.get((row, place), "dummy")
@@ -435,13 +436,21 @@ for bank, (column, level) in BANK_PLACES.items():
                 level_y = y - 1.6 - 0.9 * GROUPS.index(group)
                 rect("m5", centre - 0.3, level_y - 0.3, centre + 0.3, y - 0.6)
                 via("v4", centre, level_y)
+
+        # Each group's line runs only through a row that holds its units, and
+        # ends at the last of them, because a line beside another group's
+        # adds to the off bits and shrinks the bank's step.
         for number, group in enumerate(GROUPS):
+            places = [place for place in range(GRID) if ORDER.get((row, place), "dummy") == group]
+            if not places:
+                continue
             level_y = bottom + row * UNIT_PITCH_Y + 7.0 - 1.6 - 0.9 * number
-            rect("m4", columns[group] - 0.3, level_y - 0.2, left + ARRAY_W, level_y + 0.2)
+            end = left + max(places) * UNIT_PITCH_X + 1.1 + UNIT / 2 + 0.3
+            rect("m4", columns[group] - 0.3, level_y - 0.2, end, level_y + 0.2)
             via("v4", columns[group], level_y)
+            lowest[group] = min(lowest.get(group, level_y), level_y)
     for group, x in columns.items():
-        low = bottom + 7.0 - 1.6 - 0.9 * GROUPS.index(group)
-        rect("m5", x - 0.3, low - 0.3, x + 0.3, track(nets[group]) + 0.3)
+        rect("m5", x - 0.3, lowest[group] - 0.3, x + 0.3, track(nets[group]) + 0.3)
         land("v4", nets[group], x)
 
     # top plate and its strap to the channel

@@ -12,8 +12,12 @@ the CMFB's own diode) takes it from cmco. Wiring capacitance stays on the
 nets as extracted.
 """
 
-from . import probe
+import pathlib
+
+from . import extracted, ngspice, probe
 from .ngspice import SimulationError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 BREAKS = {"vgp": "gp", "vgn": "gn", "cmc": "cmco"}
@@ -65,3 +69,30 @@ def core(text):
     lines[0] = " ".join(head[:1] + ["resonator_core_probed"] + ports + ["gp", "gn", "cmco", "cmc"] + params)
     lines[-1] = ".ends resonator_core_probed"
     return "\n".join(lines)
+
+
+def margins(name):
+    """Figures of the loop-gain deck (benches/stability_loop.inc) around the core under test.
+
+    The stage's stability testbench and the drawn core's loop testbench run
+    this one deck, so both judge the same loops on the same frequency grid.
+    """
+    circuits = extracted.merge_parallel(ngspice.circuit())
+    loops = (ROOT / "benches" / "stability_loop.inc").read_text()
+    models = ngspice._flatten(ROOT / "benches" / "bench_models.sp", set())
+    deck = "\n".join([
+        "resonator loop stability",
+        ngspice.header(),
+        circuits,
+        core(circuits),
+        probe.resonator(circuits),
+        ngspice.without(models, {"stage_bench"}),
+        loops,
+        ".end",
+    ])
+    values, _ = ngspice.run(name, deck)
+    missing = [figure for figure in ("dm_phase_margin_deg", "cm_phase_margin_deg") if figure not in values]
+    if missing:
+        raise SimulationError(f"{name}: no {', '.join(missing)} printed")
+    return {figure: numbers[-1] for figure, numbers in values.items()
+            if figure.startswith(("dm_", "cm_")) and figure.endswith(("_deg", "_mhz", "_db")) or "_code" in figure}
