@@ -72,11 +72,11 @@ vcp    cmco  cmc   dc 0  ac 0
 icp    0     cmc   dc 0  ac 0
 
 * Each loop gain comes from a voltage and a current injection at its probe,
-* combined as T = (Tv Ti - 1) / (Tv + Ti + 2). Tv = -v(return)/v(forward)
-* with the voltage source driven, and Ti = -i(return)/i(forward) with the
-* current source driven. The exact form is needed because the OTA's wide
-* input pair draws gate current through its Miller capacitance at the
-* crossover. Each probe source has the forward side on its plus node.
+* Tv = -v(return)/v(forward) with the voltage source driven and
+* Ti = -i(return)/i(forward) with the current source driven, each source's
+* forward side on its plus node. Both are written for measure/margin.py,
+* which combines them exactly, because the OTA's wide input pair draws
+* gate current through its Miller capacitance at the crossover.
 .control
 set codes = ( 0 31 )
 foreach code $codes
@@ -109,16 +109,7 @@ foreach code $codes
   ac dec 50 1e5 1e10
   let forward = i(vdn)-i(vdp)
   let ti = -(forward - 1)/forward
-  let loop = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac dm_fu when loop_db=0 fall=last
-  meas ac dm_phase find loop_deg at=dm_fu
-  let dm_pm = 180 + dm_phase
-  let dm_fu_mhz = dm_fu/1e6
-  echo "dm_phase_margin_deg_code$code = $&dm_pm"
-  echo "dm_crossover_mhz_code$code = $&dm_fu_mhz"
-  set dm_pm_{$code} = $&dm_pm
+  wrdata dm_code{$code}.txt {$first}.tv ti
   alter @idp[acmag] = 0
   alter @idn[acmag] = 0
 
@@ -132,24 +123,9 @@ foreach code $codes
   ac dec 50 1e5 1e10
   let forward = -i(vcp)
   let ti = -(forward - 1)/forward
-  let loop = ({$first}.tv*ti - 1)/({$first}.tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*cph(loop)
-  meas ac cm_fu when loop_db=0 fall=last
-  meas ac cm_phase find loop_deg at=cm_fu
-  meas ac cm_dc find loop_db at=1e5
-  let cm_pm = 180 + cm_phase
-  let cm_fu_mhz = cm_fu/1e6
-  echo "cm_phase_margin_deg_code$code = $&cm_pm"
-  echo "cm_crossover_mhz_code$code = $&cm_fu_mhz"
-  echo "cm_dc_loop_gain_db_code$code = $&cm_dc"
-  set cm_pm_{$code} = $&cm_pm
+  wrdata cm_code{$code}.txt {$first}.tv ti
   alter @icp[acmag] = 0
 end
-
-* worst of the two codes
-let dm_worst = min($dm_pm_0, $dm_pm_31)
-let cm_worst = min($cm_pm_0, $cm_pm_31)
-echo "dm_phase_margin_deg = $&dm_worst"
-echo "cm_phase_margin_deg = $&cm_worst"
+let finished = 1
+print finished
 .endc

@@ -469,6 +469,24 @@ are from schematic simulations at the typical corner unless stated.
      - Each klayout run of the Makefile gets its own temporary folder under
        build/tmp (three runs at once: three passes).
 
+   * - With the extracted core in the stage, the typical code moved from
+       14 to 9 (tune testbench, 48 fixed units), five codes down, where
+       the slow corners' codes of 2 and 4 have no room
+     - Wiring added 1.2 to 2.3 pF to the core's nets, and each bank's six
+       bottom-plate lines ran through all eleven rows beside the virtual
+       ground's line, so they added to the off bits too.
+     - Each group's line runs only through the rows that hold its units
+       (bit 0's bottom plate 820 to 180 fF, vgp 1437 to 1197 fF), and each
+       bank has 46 fixed units instead of 48 (codes 13, 2, 4, 27 and 29 at
+       the five corners, tune testbench, extracted).
+   * - The stage testbenches ran 5.7 times slower on the extracted core
+       (resonator_ac testbench, 313 against 55 CPU seconds at typical)
+     - The plain decks include Magic's netlist as it is, one device a
+       finger.
+     - make extract merges the fingers into devices with m, and the
+       configuration takes that netlist as the core's extracted netlist,
+       which signoff matches against the schematic.
+
 8. Flash and DAC reset, taken back out
 --------------------------------------
 

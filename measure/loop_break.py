@@ -14,13 +14,14 @@ nets as extracted.
 
 import pathlib
 
-from . import extracted, ngspice, probe
+from . import extracted, margin, ngspice, probe
 from .ngspice import SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 BREAKS = {"vgp": "gp", "vgn": "gn", "cmc": "cmco"}
+CODES = (0, 31)
 
 
 def _transistor(line):
@@ -90,9 +91,8 @@ def margins(name):
         loops,
         ".end",
     ])
-    values, _ = ngspice.run(name, deck)
-    missing = [figure for figure in ("dm_phase_margin_deg", "cm_phase_margin_deg") if figure not in values]
-    if missing:
-        raise SimulationError(f"{name}: no {', '.join(missing)} printed")
-    return {figure: numbers[-1] for figure, numbers in values.items()
-            if figure.startswith(("dm_", "cm_")) and figure.endswith(("_deg", "_mhz", "_db")) or "_code" in figure}
+    place = ngspice.folder()
+    values, _ = ngspice.run(name, deck, place)
+    if "finished" not in values:
+        raise SimulationError(f"{name}: the loop-gain runs did not finish")
+    return margin.figures(place, CODES)

@@ -164,6 +164,9 @@ SETTLE = 400e-9
 WINDOW = 1.5e-6
 TONE_HZ = 10e6 + 1 / (4 * WINDOW)
 
+# power drawn from the supply, the reference and the bias pin
+POWER = "-(i(vdd)*v(vdd)) - (i(vref)*v(vref)) + i(vibias)*v(ibias)"
+
 
 def stage_control(part, start=0.0, longest=None):
     """Control lines of one part of the 0 dBFS run: its waveform and its energy since its start."""
@@ -175,7 +178,7 @@ def stage_control(part, start=0.0, longest=None):
         *segments.control(transient(stop - start, longest), start, times, part),
         "let vout = v(outp)-v(outn)",
         "let vin = v(inp)-v(inn)",
-        "let power = -(i(vdd)*v(vdd)) - (i(vref)*v(vref)) + i(vibias)*v(ibias)",
+        f"let power = {POWER}",
         "let energy = integ(power)",
         "let clk = v(xbench.clk)",
         "linearize vout vin d0 d1 d2 d3 d4 d5 d6 d7 clk energy",

@@ -111,3 +111,18 @@ def test_garbled_summary_fails():
     assert residue.judge({"input_peak_pct": float("nan"), "levels_seen": 9, "code_errors": 0})
     with pytest.raises(KeyError):
         residue.judge({"input_peak_pct": 100.0, "levels_seen": 9})
+
+
+def test_peak_output_takes_the_larger_side():
+    wave = flash_wave(0.4)
+    wave["vout"] = 0.3 * numpy.sin(2 * numpy.pi * 10.1e6 * wave["time"]) - 0.1
+    found = residue.summary(wave, 100e-9, 0.4, PERIOD)
+    assert found["peak_output_pct"] == pytest.approx(100, abs=0.5)
+
+
+def test_decision_reads_the_input_at_the_rising_edge():
+    wave = flash_wave(0.4)
+    wave["vin"] = wave["time"] * 1e5
+    levels = [level for level, _, _, _ in residue.decisions(wave, 0.0, PERIOD)]
+    edges = numpy.arange(PERIOD / 2, wave["time"][-1] - PERIOD, PERIOD)[:len(levels)]
+    assert levels == pytest.approx(edges * 1e5, abs=0.2e-9 * 1e5)
