@@ -11,7 +11,7 @@ CROSSED := comparator ladder dac_element dac_delay clock lattice prefilter stabi
 CORNERS := typical,slow_hot,slow_cold,fast_hot,fast_cold
 MISMATCH ?= build/mismatch
 
-.PHONY: all typical blocks mismatch layout extract layout-plot test check method-check crossed clean
+.PHONY: all typical blocks mismatch layout extract layout-plot plots test check method-check crossed clean
 
 # stage at typical, results table
 all: typical
@@ -51,6 +51,10 @@ extract: layout
 layout-plot: layout
 	mkdir -p build/tmp/plot
 	TMPDIR=$(CURDIR)/build/tmp/plot klayout -zz -r layout/plot.py
+
+# datasheet curves at typical, on the extracted core (needs matplotlib)
+plots: extract layout-plot
+	$(PYTHON) scripts/plots.py
 
 # measurement code
 test:
