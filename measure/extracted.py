@@ -10,11 +10,14 @@ and source taken either way round) is one device with m equal to their
 count. The simulated circuit is the same, with a tenth of the devices.
 """
 
+import re
+
 from .ngspice import SimulationError
 from .probe import subcircuit
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnuAFPNU]?)[fF]?$")
 
 
 def _finger(line):
@@ -68,3 +71,21 @@ def merge_parallel(text, name="resonator_core"):
     flat = text.replace("\n+", " ").splitlines()
     start = flat.index(lines[0])
     return "\n".join(flat[:start] + merged + flat[start + len(lines):])
+
+
+def wiring(text, nets):
+    """Extracted capacitance in fF from each named net to every other net, from the C lines."""
+    scale = {"": 1e15, "a": 1e-3, "f": 1.0, "p": 1e3, "n": 1e6, "u": 1e9}
+    totals = {net.lower(): 0.0 for net in nets}
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "c":
+            continue
+        value = VALUE.match(words[3]) if len(words) > 3 else None
+        if not value:
+            raise SimulationError(f"unreadable capacitor line: {line.strip()}")
+        number = float(value[1]) * scale[value[2].lower()]
+        for net in {words[1].lower(), words[2].lower()}:
+            if net in totals:
+                totals[net] += number
+    return totals

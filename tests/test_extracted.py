@@ -52,3 +52,15 @@ def test_garbled_lines_fail():
         extracted.merge_parallel(FLAT.replace("w=4u l=0.13u", "w=4u l"))
     with pytest.raises(SimulationError, match="no subcircuit"):
         extracted.merge_parallel("* empty\n")
+
+
+def test_wiring_adds_each_capacitor_to_both_of_its_nets():
+    text = ".subckt core a b vss\nC0 a vss 3.1f\nC1 a b 0.5f\nC2 b vss 1.2p\nR0 a b 10\n.ends\n"
+    found = extracted.wiring(text, ["a", "b"])
+    assert found["a"] == pytest.approx(3.6)
+    assert found["b"] == pytest.approx(1200.5)
+
+
+def test_wiring_fails_on_a_garbled_value():
+    with pytest.raises(SimulationError):
+        extracted.wiring("C0 a vss lots\n", ["a"])
