@@ -11,7 +11,7 @@ CROSSED := comparator ladder dac_element dac_delay clock lattice prefilter stabi
 CORNERS := typical,slow_hot,slow_cold,fast_hot,fast_cold
 MISMATCH ?= build/mismatch
 
-.PHONY: all typical blocks mismatch layout layout-plot test check method-check crossed clean
+.PHONY: all typical blocks mismatch logic flow layout layout-plot test check method-check crossed clean
 
 # stage at typical, results table
 all: typical
@@ -30,6 +30,15 @@ blocks:
 mismatch:
 	mkdir -p $(dir $(MISMATCH))
 	signoff sim $(CONFIG) comparator_mismatch dac_mismatch --corner $(CORNERS) -j 2 --out $(MISMATCH) | tee $(MISMATCH).log
+
+# calibration logic: reset test and cases in Icarus, and the OpenROAD flow
+logic:
+	mkdir -p build
+	signoff sim $(CONFIG) logic --out build/logic | tee build/logic.log
+
+flow:
+	mkdir -p build
+	signoff sim $(CONFIG) flow --out build/flow | tee build/flow.log
 
 # drawn resonator core, GDS and plot
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
