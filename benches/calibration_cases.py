@@ -465,6 +465,8 @@ async def pd_reference(dut):
     problems = []
     outcome(stage, expected, taken, problems, 1.0)
     PD_REFERENCE["code"] = stage.history[-1]["code"] if stage.history else None
+    if taken is not None:
+        PD_REFERENCE["taken"] = taken
     return problems
 
 
@@ -525,6 +527,43 @@ async def pd_after_done(dut):
         problems.append("cal rose after done")
     if not stage.history[-1]["done"]:
         problems.append("done lost in power-down")
+    return problems
+
+
+@case("restart_after_done")
+async def restart_after_done(dut):
+    """A second start long after reset raises cal at once and lands on the same code."""
+    stage = Stage(dut, physical(bank(1.0)))
+    await calibrate(dut, stage)
+    for _ in range(40):
+        await FallingEdge(dut.clk)
+    began = len(stage.history)
+    await start_pulse(dut)
+    taken = await finish(dut, stage)
+    problems = []
+    outcome(stage, PD_REFERENCE.get("code"), taken, problems)
+    rises = [sample["time"] for sample in stage.history[began:] if sample["cal"]]
+    if not rises or edges_between(stage.history[began]["time"], rises[0]) > 3:
+        problems.append("cal late after the second start")
+    return problems
+
+
+@case("start_during_search")
+async def start_during_search(dut):
+    """start while a search runs is ignored, so the search takes as long as without it."""
+    stage = Stage(dut, physical(bank(1.0)))
+    await reset(dut)
+    stage.start()
+    began = now()
+    await start_pulse(dut)
+    await reach(dut, COUNT, 0b01000, 50)
+    await start_pulse(dut)
+    taken = await finish(dut, stage)
+    problems = []
+    outcome(stage, PD_REFERENCE.get("code"), taken, problems)
+    total = (now() - began) / 1000
+    if "taken" in PD_REFERENCE and abs(total - PD_REFERENCE["taken"]) > 0.5:
+        problems.append(f"took {total:.2f} us against {PD_REFERENCE['taken']:.2f} us without the second start")
     return problems
 
 
