@@ -509,3 +509,24 @@ latches with fewer transistors (section 1), without the testbench loads.
        transient, and the wake-up runs grew from 1.1 to 1.7 us.
      - Taken back out. A cheaper load with the same kickback, and a
        resonator that discharges in power-down, must come first.
+
+9. Calibration logic
+--------------------
+
+This failure was met in the logic's own testbench, not in the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The input-tone case at an RC scale of 1.1 landed on code 8, with
+       and without the tone, against code 7 expected
+     - The trial count of code 8 lay 0.41 counts from the middle of the
+       decision band, so the count fell on either side of the target with
+       the oscillation's phase at the start of the case.
+     - The tone cases run at RC scales of 0.85, 1.0 and 1.15, whose trial
+       counts all lie more than a count from the band, and a case whose
+       stimulus comes closer than that is listed as a miss.
