@@ -44,7 +44,9 @@ def main():
     logs = place / "logs" / "ihp-sg13g2" / "calibration" / "base"
     reports = place / "reports" / "ihp-sg13g2" / "calibration" / "base"
     try:
-        setup, hold = flow_report.slacks(read(logs / "6_report.json"))
+        finish = read(logs / "6_report.json")
+        setup, hold = flow_report.slacks(finish)
+        electrical = flow_report.electrical(finish)
         violations = flow_report.route_violations(read(logs / "5_2_route.json"), read(reports / "5_route_drc.rpt"))
     except flow_report.FlowReportError as failure:
         sys.exit(f"flow: {failure}")
@@ -53,6 +55,7 @@ def main():
         f"setup_slack_ns = {setup:.4f}",
         f"hold_slack_ns = {hold:.4f}",
         f"route_violations = {violations}",
+        *[f"{name} = {count}" for name, count in electrical.items()],
         f"flow_cpu_s = {cpu:.1f}",
     ]))
 

@@ -21,9 +21,10 @@ export DIE_AREA           = 0 0 150 150
 export CORE_AREA          = 20 20 130 130
 export PLACE_DENSITY      = 0.45
 
-# Liberty's fanout limit of 8 binds the clock tree too
+# Liberty's fanout limit of 8 binds the clock tree too. At 100 um between
+# buffers the small core got a single level, whose root drove 16 leaves.
 export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+export CTS_BUF_DISTANCE   = 40
 
 # tracks on the cells' grid
 export MAKE_TRACKS        = $(HATVANE_FLOW)/make_tracks.tcl

@@ -8,6 +8,11 @@ import re
 SETUP = "finish__timing__setup__ws"
 HOLD = "finish__timing__hold__ws"
 ROUTE = "detailedroute__route__drc_errors"
+ELECTRICAL = {
+    "max_slew_violations": "finish__timing__drv__max_slew",
+    "max_cap_violations": "finish__timing__drv__max_cap",
+    "max_fanout_violations": "finish__timing__drv__max_fanout",
+}
 
 
 class FlowReportError(Exception):
@@ -37,6 +42,18 @@ def slacks(finish_text, source="6_report.json"):
     """Worst setup and hold slack in ns over every corner of the finished layout."""
     table = metrics(finish_text, source)
     return number(table, SETUP, source), number(table, HOLD, source)
+
+
+def electrical(finish_text, source="6_report.json"):
+    """Pins over Liberty's slew, capacitance and fanout limits in the finished layout."""
+    table = metrics(finish_text, source)
+    counts = {}
+    for name, key in ELECTRICAL.items():
+        value = number(table, key, source)
+        if value != int(value) or value < 0:
+            raise FlowReportError(f"{source}: {key} = {value} is not a count")
+        counts[name] = int(value)
+    return counts
 
 
 def route_violations(route_text, drc_text, source="5_2_route.json"):
