@@ -471,9 +471,16 @@ async def pd_reference(dut):
 
 
 def check_cal_across_pd(history, pd_on, pd_off, problems):
-    """cal low by the third rising edge after pd rises and while pd stays high, back within WAKE_EDGES."""
-    first_edge = math.floor(pd_on / CLOCK_NS + 1) * CLOCK_NS
-    low_from = first_edge + (CAL_FALL_EDGES - 1) * CLOCK_NS + CLOCK_NS / 2
+    """cal low from the third rising edge after pd rises while pd stays high, back within WAKE_EDGES.
+
+    Each sample is taken on a falling edge and holds what the rising edge
+    half a period before it set.
+    """
+    after = [sample for sample in history if sample["time"] - CLOCK_NS / 2 > pd_on]
+    if len(after) < CAL_FALL_EDGES:
+        problems.append("no clock after pd")
+        return
+    low_from = after[CAL_FALL_EDGES - 1]["time"]
     if any(sample["cal"] for sample in history if low_from <= sample["time"] <= max(low_from, pd_off)):
         problems.append("cal high during pd")
     back = [time for time in cal_rises(history) if time > pd_off]
@@ -510,6 +517,29 @@ for pd_phase in PD_PHASES:
             pd_case(f"pd_{pd_phase}_{pd_width:g}ns_at_{pd_offset:+g}ns", pd_phase, pd_width, pd_offset)
     for pd_width in PD_LONG_NS:
         pd_case(f"pd_{pd_phase}_{pd_width:g}ns_long", pd_phase, pd_width, 7.0)
+
+
+@case("pd_in_two_bits")
+async def pd_in_two_bits(dut):
+    """Short pulses in the settling of one bit and the count of a later one."""
+    stage = Stage(dut, physical(bank(1.0)))
+    await reset(dut)
+    stage.start()
+    await start_pulse(dut)
+    pulses = []
+    for phase, width in (("settle", 15.0), ("count", 5.0)):
+        state, trial, cycles = PD_PHASES[phase]
+        await reach(dut, state, trial, cycles)
+        await at_offset(dut, 3.0)
+        pd_on = now()
+        await stage.pulse_pd(width)
+        pulses.append((pd_on, now()))
+    taken = await finish(dut, stage)
+    problems = []
+    outcome(stage, PD_REFERENCE.get("code"), taken, problems)
+    for pd_on, pd_off in pulses:
+        check_cal_across_pd(stage.history, pd_on, pd_off, problems)
+    return problems
 
 
 @case("pd_after_done")
