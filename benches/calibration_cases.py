@@ -69,7 +69,9 @@ def expected_code(frequency_of):
 
 
 def bank(rc_scale):
-    return lambda code: model.frequency_hz(code, rc_scale)
+    """The model's oscillation at every code, taken once, since the stimulus asks for it on every clock edge."""
+    frequencies = [model.frequency_hz(code, rc_scale) for code in range(32)]
+    return lambda code: frequencies[code]
 
 
 def rc_for_count(code, cycles):
