@@ -11,7 +11,7 @@ CROSSED := comparator ladder dac_element dac_delay clock lattice prefilter stabi
 CORNERS := typical,slow_hot,slow_cold,fast_hot,fast_cold
 MISMATCH ?= build/mismatch
 
-.PHONY: all typical blocks mismatch logic flow layout extract layout-plot plots test check method-check crossed clean
+.PHONY: all typical blocks mismatch logic flow layout extract layout-plot plots test check method-check eight-phase crossed clean
 
 # stage at typical, results table
 all: typical
@@ -81,6 +81,11 @@ check: test extract
 method-check: extract
 	mkdir -p build
 	signoff sim $(CONFIG) method_check --corner typical,slow_hot,slow_cold,fast_hot,fast_cold -j 5 | tee build/method_check.log
+
+# 0 dBFS residue at exactly 10 MHz, eight sampling phases, typical
+eight-phase: extract
+	mkdir -p build
+	signoff sim $(CONFIG) eight_phase --corner typical --out build/eight_phase | tee build/eight_phase.log
 
 # shortest testbench of each block at the crossed corners, once, recorded;
 # a testbench that fails there is recorded and the next set still runs

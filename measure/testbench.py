@@ -189,7 +189,7 @@ def stage_control(part, start=0.0, longest=None):
     ])
 
 
-def stage_run(name, code, amplitude, seeds, place, longest=None, options=None):
+def stage_run(name, code, amplitude, seeds, place, longest=None, options=None, frequency=TONE_HZ, delay=0.0):
     """The 0 dBFS run, carried past any stiff stop: (stitched waveform, average power after settling, parts).
 
     The power is the energy drawn from SETTLE to the end over that time, from
@@ -198,7 +198,7 @@ def stage_run(name, code, amplitude, seeds, place, longest=None, options=None):
     stop = SETTLE + WINDOW
 
     def build(start, initial, part):
-        lines = [stage(code, clock=True, tone=(amplitude, TONE_HZ, 0.0), start=start), *seeds, *initial]
+        lines = [stage(code, clock=True, tone=(amplitude, frequency, delay), start=start), *seeds, *initial]
         lines.append(f".options {TRANSIENT if options is None else options}")
         return deck(f"stage at 0 dBFS from {start * 1e9:.3f} ns", "\n".join(lines), stage_control(part, start, longest))
 
