@@ -15,6 +15,7 @@ import re
 import numpy
 
 from . import probe
+from .margin import loop_sweep
 from .ngspice import SimulationError, without
 from .spectrum import ReadingError
 
@@ -50,14 +51,7 @@ def zero_phase(frequency, response):
     The crossing is interpolated linearly in phase between the two points that
     bracket it. Exactly one crossing must lie inside the sweep.
     """
-    frequency = numpy.asarray(frequency, float)
-    response = numpy.asarray(response, complex)
-    if len(frequency) < 2 or len(frequency) != len(response):
-        raise ReadingError("a crossing needs at least two points of equal-length frequency and response")
-    if numpy.any(numpy.diff(frequency) <= 0):
-        raise ReadingError("the sweep's frequencies do not rise")
-    if not numpy.all(numpy.isfinite(response)) or numpy.any(response == 0):
-        raise ReadingError("the loop gain is zero or not finite somewhere in the sweep")
+    frequency, response = loop_sweep(frequency, response)
     phase = numpy.angle(response)
     found = [index for index in range(len(phase) - 1)
              if phase[index] >= 0 > phase[index + 1] or phase[index] < 0 <= phase[index + 1]

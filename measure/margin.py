@@ -17,6 +17,19 @@ from .spectrum import ReadingError, read_table
 LOOPS = ("dm", "cm")
 
 
+def loop_sweep(frequency, loop):
+    """Frequency and complex loop gain as arrays, or a ReadingError for a sweep that cannot be read."""
+    frequency = numpy.asarray(frequency, float)
+    loop = numpy.asarray(loop, complex)
+    if len(frequency) < 2 or len(frequency) != len(loop):
+        raise ReadingError("a loop reading needs at least two points of equal-length frequency and loop gain")
+    if numpy.any(numpy.diff(frequency) <= 0):
+        raise ReadingError("the sweep's frequencies do not rise")
+    if not numpy.all(numpy.isfinite(loop)) or numpy.any(loop == 0):
+        raise ReadingError("the loop gain is zero or not finite somewhere in the sweep")
+    return frequency, loop
+
+
 def two_injection(tv, ti):
     """Loop gain from the voltage and current injection ratios."""
     tv = numpy.asarray(tv, complex)
@@ -38,14 +51,7 @@ def margin(frequency, loop):
     The phase is unwrapped from the lowest frequency, where a negative
     feedback loop written as T sits near zero degrees.
     """
-    frequency = numpy.asarray(frequency, float)
-    loop = numpy.asarray(loop, complex)
-    if len(frequency) < 2 or len(frequency) != len(loop):
-        raise ReadingError("a margin needs at least two points of equal-length frequency and loop gain")
-    if numpy.any(numpy.diff(frequency) <= 0):
-        raise ReadingError("the sweep's frequencies do not rise")
-    if not numpy.all(numpy.isfinite(loop)) or numpy.any(loop == 0):
-        raise ReadingError("the loop gain is zero or not finite somewhere in the sweep")
+    frequency, loop = loop_sweep(frequency, loop)
     decibels = 20 * numpy.log10(numpy.abs(loop))
     phase = numpy.degrees(numpy.unwrap(numpy.angle(loop)))
     falls = numpy.nonzero((decibels[:-1] >= 0) & (decibels[1:] < 0))[0]
