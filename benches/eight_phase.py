@@ -2,6 +2,7 @@
 # ============================================================================
 # eight_phase.py   0 dBFS residue at exactly 10 MHz, eight sampling phases
 # ============================================================================
+import concurrent.futures
 import pathlib
 import sys
 
@@ -11,28 +12,35 @@ from measure import bench, calibrate, ngspice, residue, testbench  # noqa: E402
 
 PHASES = 8
 TONE_HZ = 10e6
+LEVELS = 3
+WORKERS = 4
 
 
 # At exactly fs/4 the four samples of a period repeat, so each run sees one
 # sampling phase. Delaying the tone by an eighth of a clock period at a time
-# steps that phase through the whole 90 degree symmetry period.
+# steps that phase through the whole 90 degree symmetry period. Each run
+# samples only four input levels, so a run needs three flash levels, not
+# nine. The phases run four at a time, each ngspice on one thread.
 def eight_phase():
     code, trials, _, state = calibrate.calibrated()
     place = ngspice.folder()
     amplitude = testbench.FULL_SCALE / calibrate.pin_ratio(code, TONE_HZ, place)
-    lines = calibrate.report(code, trials)
-    peaks = []
-    for phase in range(PHASES):
+    seeds = calibrate.seeds(state, code)
+
+    def peak(phase):
         delay = phase * testbench.PERIOD / PHASES
-        wave, _, _ = testbench.stage_run(f"phase{phase}", code, amplitude, calibrate.seeds(state, code), place,
+        wave, _, _ = testbench.stage_run(f"phase{phase}", code, amplitude, seeds, place,
                                          frequency=TONE_HZ, delay=delay)
         found = residue.summary(wave, testbench.SETTLE + delay, testbench.FULL_SCALE, testbench.PERIOD)
-        reasons = residue.judge(found)
+        reasons = residue.judge(found, levels=LEVELS)
         if reasons:
-            print("\n".join(lines))
             raise residue.ReadingError(f"phase {phase}: the run does not stand: " + "; ".join(reasons))
-        peaks.append(found["peak_output_pct"])
-        lines.append(f"peak_output_phase{phase}_pct = {found['peak_output_pct']:.3f}")
+        return found["peak_output_pct"]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        peaks = list(pool.map(peak, range(PHASES)))
+    lines = calibrate.report(code, trials)
+    lines += [f"peak_output_phase{phase}_pct = {value:.3f}" for phase, value in enumerate(peaks)]
     lines.append(f"peak_output_pct = {max(peaks):.3f}")
     return lines
 

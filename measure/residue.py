@@ -77,18 +77,18 @@ def summary(wave, start, full_scale, period):
     }
 
 
-def judge(found, reach=0.99):
+def judge(found, reach=0.99, levels=9):
     """Reasons why a stage run does not exercise the quantiser, or an empty list.
 
     The input must reach full scale (reach is the share of it that counts),
-    every one of the nine flash levels must appear, and no decision clear of
-    a threshold may be wrong.
+    at least levels of the nine flash levels must appear (every one of them
+    unless told), and no decision clear of a threshold may be wrong.
     """
     reasons = []
     if not found["input_peak_pct"] >= 100 * reach:
         reasons.append(f"the input peaks at {found['input_peak_pct']:.2f}% of full scale, short of {100 * reach:.0f}%")
-    if found["levels_seen"] != 9:
-        reasons.append(f"{found['levels_seen']} of the nine flash levels were seen")
+    if found["levels_seen"] < levels:
+        reasons.append(f"{found['levels_seen']} of the nine flash levels were seen, fewer than {levels}")
     if found["code_errors"] != 0:
         reasons.append(f"{found['code_errors']} flash decisions clear of a threshold were wrong")
     return reasons

@@ -104,7 +104,9 @@ def test_missing_level_and_wrong_decision_fail():
     wrong = residue.summary(flash_wave(0.4, error_cycle=cycle), 100e-9, 0.4, PERIOD)
     assert residue.judge(wrong) == ["1 flash decisions clear of a threshold were wrong"]
     few = {"input_peak_pct": 100.0, "levels_seen": 8, "code_errors": 0}
-    assert residue.judge(few) == ["8 of the nine flash levels were seen"]
+    assert residue.judge(few) == ["8 of the nine flash levels were seen, fewer than 9"]
+    assert residue.judge(few, levels=3) == []
+    assert residue.judge(few | {"levels_seen": 2}, levels=3) == ["2 of the nine flash levels were seen, fewer than 3"]
 
 
 def test_garbled_summary_fails():
