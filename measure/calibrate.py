@@ -1,25 +1,28 @@
 # ============================================================================
 # calibrate.py   bank code of the corner under test
 # ============================================================================
-"""Interim search: trial frequencies from AC runs of the transistor stage.
+"""The model's search, and AC runs of the transistor stage at its code.
 
-Each trial is the peak of the stage's response from the pins to the residue
+The model takes its parameters from one block simulation at the corner under
+test (measure/blocks.py) and applies the calibration's rule and target to its
+settled oscillation at each trial code. A bench then runs the transistor
+stage at the code found: the stage's response from the pins to the residue
 output, clocks held and the flash and DAC frozen, with the whole input network
-and the next stage's load in place. The calibration's own rule then picks the
-code. The model's search replaces this once the model exists.
+and the next stage's load in place.
 
-Each run also writes the biquad's own response from the summing node X,
+Each AC run also writes the biquad's own response from the summing node X,
 |v(out)/v(X)|. Its peak lies about 10% above the stage's at typical, because
 X's source resistance is larger than R1, so a search on it would move every
 code by about seven steps.
 """
 
-import functools
 import re
 
-from . import ngspice, search, spectrum, testbench
+from model import oscillation
 
-SWEEP = (6e6, 15e6, 61)
+from . import blocks, ngspice, search, spectrum, testbench
+
+SWEEP = (6e6, 18e6, 81)
 
 # Nodes that follow one bit of the bank code: code lines and their drivers,
 # switch gates and the bottom plates of the bits (the ladder's are not).
@@ -121,28 +124,40 @@ def pin_ratio(code, frequency, place=None):
     return spectrum.interpolate(*spectrum.ac_magnitude(place / f"response_code{code}_pins.txt"), frequency)
 
 
-def calibrated(place=None):
-    """(code, trials, responses, state).
+def model_search(place=None):
+    """(code, trials, parameters): the model's search on the corner's block parameters."""
+    parameters = blocks.measure(place or ngspice.folder(), corner=ngspice.corner())
+    code, trials = search.search(lambda trial: oscillation.frequency_hz(trial, parameters=parameters))
+    return code, trials, parameters
 
-    responses maps each code run to its responses by name; state is the
+
+def calibrated(place=None):
+    """(code, trials, responses, state) at the code of the model's search.
+
+    responses maps the code to its transistor responses by name; state is the
     settled state of prime(), whose seeds() let a later run of the same bench
     start its operating point there.
     """
-    responses, state = {}, prime(PRIMED, place or ngspice.folder())
+    place = place or ngspice.folder()
+    code, trials, _ = model_search(place)
+    state = prime(PRIMED, place)
+    return code, trials, {code: response(code, place, state)}, state
 
-    @functools.cache
-    def peak_at(code):
-        responses[code] = response(code, place, state)
-        return spectrum.peak(*responses[code]["stage"])[0]
 
-    code, trials = search.search(peak_at)
-    peak_at(code)
-    return code, trials, responses, state
+def model_oscillation(codes, place=None):
+    """Lines with the model's settled oscillation and stage peak at the corner, for a bench that prints its own beside them."""
+    parameters = blocks.measure(place or ngspice.folder(), corner=ngspice.corner())
+    lines = ["* model: settled oscillation and stage peak from block parameters at this corner"]
+    for code in codes:
+        lines += [f"model_oscillation_mhz_code{code} = {oscillation.frequency_hz(code, parameters=parameters) / 1e6:.5f}",
+                  f"model_peak_mhz_code{code} = {oscillation.peak_hz(code, parameters=parameters) / 1e6:.5f}"]
+    return lines
 
 
 def report(code, trials):
     """Lines that a bench prints about its search."""
     lines = [f"searched_code = {code}"]
     for trial, frequency, cycles, kept in trials:
-        lines.append(f"* trial code {trial:2d}: peak {frequency / 1e6:.4f} MHz, count {cycles}, {'kept' if kept else 'cleared'}")
+        lines.append(f"* trial code {trial:2d}: model oscillation {frequency / 1e6:.4f} MHz, count {cycles}, "
+                     f"{'kept' if kept else 'cleared'}")
     return lines

@@ -104,6 +104,11 @@ def folder():
     return place
 
 
+def corner():
+    """Name of the corner under test, as signoff gives it."""
+    return os.environ.get("SIGNOFF_CORNER", "typical")
+
+
 def parameter(name, default):
     """A corner parameter that signoff passes as SIGNOFF_<NAME>."""
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))

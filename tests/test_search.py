@@ -4,43 +4,49 @@
 import pytest
 
 from measure import search
+from model import calibration, oscillation
 
 
-def linear_bank(rc):
-    """Peak frequency of a bank whose capacitance grows by the largest step a code, scaled by rc."""
-    nominal_code = 14
-    step = search.LARGEST_STEP
-    return lambda code: search.CENTRE_HZ * (1 + step * nominal_code) / ((1 + step * code) * rc)
+def bank(rc, step=0.0208, centre_code=14):
+    """Oscillation of a bank whose capacitance grows by one step a code, scaled by rc."""
+    return lambda code: oscillation.RATIO * 10e6 * (1 + step * centre_code) / ((1 + step * code) * rc)
 
 
-def test_counts_and_target():
+def test_counts():
     assert search.count(10e6) == 256
     assert search.count(5e6) == 512
     assert search.count(10.1e6) == 253
-    assert search.TARGET_COUNT == 259
+
+
+def test_target_comes_from_the_typical_bank_and_ratio():
+    step = oscillation.largest_step()
+    assert 0.015 < step < 0.03
+    assert search.target() == oscillation.target_count() == calibration.centred_target(oscillation.RATIO, step)
 
 
 def test_nominal_bank_lands_on_its_centre_code():
-    code, trials = search.search(linear_bank(1.0))
+    code, trials = search.search(bank(1.0), target_count=268)
     assert code == 14
     assert [trial[0] for trial in trials] == [16, 8, 12, 14, 15]
 
 
 def bank_with_msb_count(cycles):
     """Code 16 counts the given cycles, larger codes are slow and smaller ones fast."""
-    return lambda code: search.PERIODS * search.CLOCK_HZ / cycles if code == 16 else 9e6 if code > 16 else 11e6
+    return lambda code: search.PERIODS * search.CLOCK_HZ / cycles if code == 16 else 8e6 if code > 16 else 11e6
 
 
 def test_keeps_a_bit_at_the_target_and_clears_one_count_above():
-    assert search.search(bank_with_msb_count(259.5))[0] == 16
-    assert search.search(bank_with_msb_count(260.5))[0] == 15
+    assert search.search(bank_with_msb_count(269.5), target_count=269)[0] == 16
+    assert search.search(bank_with_msb_count(270.5), target_count=269)[0] == 15
 
 
-@pytest.mark.parametrize("rc", [0.85, 0.95, 1.0, 1.05, 1.15])
-def test_landing_error_within_half_step_and_count(rc):
-    bank = linear_bank(rc)
-    code, _ = search.search(bank)
-    assert abs(bank(code) / search.CENTRE_HZ - 1) < search.LARGEST_STEP / 2 + 0.004 + 1e-9
+def test_rc_spread_window_of_the_model_bank():
+    """The landing window of the model's typical bank over RC 0.8 to 1.2 in 0.1% steps, printed."""
+    worst = calibration.sweep(lambda code, rc: oscillation.peak_hz(code, rc), oscillation.RATIO, search.target())
+    low, high = worst["window"]
+    print(f"\nlanding window {low * 100:+.3f}% to {high * 100:+.3f}% over {worst['points']} RC points, "
+          f"worst time {worst['time_s'] * 1e6:.2f} us")
+    assert -0.02 < low < 0 < high < 0.02
 
 
 def test_slow_resonator_fails_at_code_zero():
@@ -52,19 +58,19 @@ def test_fast_resonator_fails_at_top_code():
     with pytest.raises(search.SearchError, match="code 31"):
         search.search(lambda code: 12e6)
     with pytest.raises(search.SearchError, match="code 31"):
-        search.search(linear_bank(0.75))
+        search.search(bank(0.75), target_count=268)
 
 
 def test_top_code_kept_when_one_more_step_would_be_too_slow():
-    bank = linear_bank(0.79)
-    code, trials = search.search(bank)
+    frequency = bank(0.785)
+    code, _ = search.search(frequency, target_count=268)
     assert code == 31
-    assert search.count(bank(31)) <= search.TARGET_COUNT < search.count(bank(32))
+    assert search.count(frequency(31)) <= 268 < search.count(frequency(32))
 
 
 def test_code_zero_kept_when_it_is_fast_enough():
-    frequencies = {0: 10.05e6}
-    code, trials = search.search(lambda code: frequencies.get(code, 9.5e6))
+    frequencies = {0: 9.6e6}
+    code, trials = search.search(lambda code: frequencies.get(code, 9.0e6), target_count=268)
     assert code == 0 and trials[-1][0] == 0
 
 

@@ -1,0 +1,263 @@
+# ============================================================================
+# blocks.py   model parameters from block simulations at the corner
+# ============================================================================
+"""One ngspice run that gives the model its small-signal parameters.
+
+Every resistor, bank and switch that the model's equations use is read from
+the netlist under test and simulated alone at the corner, at 10 MHz, as a
+two-port. A bank is simulated at code 0 and with each bit on by itself,
+because its bits are parallel branches whose admittances add. The OTA's gain
+is taken from the resonator block itself, fed from a stand-in of X and
+loaded by the next stage, so that its output sees the load it has in the
+stage.
+"""
+
+import math
+
+import numpy
+
+from model import parameters as model_parameters
+
+from . import netlist, ngspice, spectrum, testbench
+
+FREQUENCY = 10e6
+# decade sweep, 200 points a decade; the two-ports are read at its point nearest 10 MHz
+SWEEP = (1e5, 400e6, 200)
+GAIN_CODES = (0, 16, 31)
+BIT_CODES = (0, 1, 2, 4, 8, 16)
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# Without a seed the resonator's operating point took source stepping, five
+# times the CPU of the rest of the run. These are typical's levels.
+SEEDS = (".nodeset v(outp)=0.65 v(outn)=0.65 v(xres.vgp)=0.65 v(xres.vgn)=0.65",
+         ".nodeset v(xres.ap)=0.49 v(xres.an)=0.49 v(xres.xcore.cmc)=0.36",
+         ".options gminsteps=0")
+
+
+# ---------------------------------------------------------------------------
+# Reading the netlist
+# ---------------------------------------------------------------------------
+
+def _resistor(device):
+    return f"{{a}} {{b}} 0 rppd w={device.parameters['w']} l={device.parameters['l']}"
+
+
+def _switch(device, on):
+    """A MOS switch between a and b, gate at its on or off level, body at its rail."""
+    sizes = " ".join(f"{key}={value}" for key, value in device.parameters.items())
+    if device.model == "sg13_lv_nmos":
+        return f"{{a}} {'high' if on else '0'} {{b}} 0 sg13_lv_nmos {sizes}"
+    return f"{{a}} {'0' if on else 'high'} {{b}} high sg13_lv_pmos {sizes}"
+
+
+def _bank(device, code):
+    gates = " ".join("high" if code >> bit & 1 else "0" for bit in range(5))
+    inverse = " ".join("0" if code >> bit & 1 else "high" for bit in range(5))
+    sizes = " ".join(f"{key}={value}" for key, value in device.parameters.items())
+    return f"{{a}} {{b}} {gates} {inverse} high 0 cap_bank {sizes}"
+
+
+def _banks(found, plus, minus, where):
+    """The cap_bank between two nets, oriented plus to minus."""
+    device = netlist.one(found, "cap_bank", plus, minus, where)
+    if device.nodes[0] != plus:
+        raise netlist.SimulationError(f"{where}: the bank {device.name} runs from {device.nodes[0]}, expected {plus}")
+    return device
+
+
+def reading(text):
+    """(two-port measurements, wire loads) that the model needs from the circuit text.
+
+    A measurement is (instance text with {a} and {b}, DC level of a, of b).
+    """
+    lattice = netlist.devices(text, "lattice")
+    prefilter = netlist.devices(text, "prefilter")
+    element = netlist.devices(text, "dac_element")
+    resonator = netlist.devices(text, "resonator")
+    core = netlist.devices(text, "resonator_core")
+    stage = netlist.devices(text, "hatvane")
+
+    ports = {
+        "lattice_arm": (_resistor(netlist.one(lattice, "rppd", "inp", "outp", "lattice")), 0.6, 0.6),
+        "input_resistor": (_resistor(netlist.one(prefilter, "rppd", "lp", "xp", "prefilter")), 0.6, 0.5),
+        "r1": (_resistor(netlist.one(resonator, "rppd", "xp", "ap", "resonator")), 0.5, 0.6),
+        "r3": (_resistor(netlist.one(resonator, "rppd", "ap", "an", "resonator")), 0.6, 0.6),
+        "r2": (_resistor(netlist.one(resonator, "rppd", "vgp", "outn", "resonator")), 0.6, 0.6),
+        "dac_resistor": (_resistor(netlist.one(element, "rppd", "swp", "xp", "dac_element")), 0.8, 0.5),
+    }
+
+    # DAC switches, each in both states
+    for model, rail, level in (("sg13_lv_pmos", "vref", 0.8), ("sg13_lv_nmos", "vss", 0.0)):
+        found = [device for device in element if device.model == model and {device.nodes[0], device.nodes[2]} == {"swp", rail}]
+        if len(found) != 1:
+            raise netlist.SimulationError(f"dac_element: expected one {model} switch from swp to {rail}, found {len(found)}")
+        side = "p" if model.endswith("pmos") else "n"
+        ports[f"dac_switch_{side}_on"] = (_switch(found[0], True), level, level)
+        ports[f"dac_switch_{side}_off"] = (_switch(found[0], False), 0.5, level)
+
+    # banks, code 0 and each bit alone
+    banks = {
+        "lattice_bank": (_banks(lattice, "outn", "inp", "lattice"), 0.6, 0.6),
+        "prefilter_bank": (_banks(prefilter, "xp", "vss", "prefilter"), 0.5, 0.0),
+        "c2_bank": (_banks(core, "ap", "vgp", "resonator_core"), 0.6, 0.6),
+        "c1_bank": (_banks(core, "outn", "ap", "resonator_core"), 0.6, 0.6),
+    }
+    for name, (device, first, second) in banks.items():
+        for code in BIT_CODES:
+            ports[f"{name}_{code}"] = (_bank(device, code), first, second)
+
+    wires = {
+        "pin": netlist.wire(lattice, "inp"),
+        "lattice_out": netlist.wire(lattice, "outp"),
+        "x": netlist.wire(prefilter, "xp") + netlist.wire(stage, "xp") + 8 * netlist.wire(element, "xp"),
+        "dac_switch": netlist.wire(element, "swp"),
+        "a": 0.0,
+        "g": netlist.wire(resonator, "vgp"),
+    }
+    return ports, wires
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def _two_port_lines(ports):
+    """Each measurement twice, driven from a and from b, with its ammeter sources."""
+    lines = ["vhigh   high  0  {vdd}"]
+    for name, (device, first, second) in ports.items():
+        for side in ("f", "r"):
+            a, b = f"{name}_{side}_a", f"{name}_{side}_b"
+            lines += [
+                f"va_{name}_{side} {a} 0 dc {first} ac {1 if side == 'f' else 0}",
+                f"vb_{name}_{side} {b} 0 dc {second} ac {0 if side == 'f' else 1}",
+                f"x_{name}_{side} " + device.format(a=a, b=b),
+            ]
+    return lines
+
+
+def _resonator_lines():
+    """The resonator block with X from 321 ohm and the next stage as its load, code from sources."""
+    return [
+        "vdd    vdd    0   {vdd}",
+        "vrefb  vrefb  0   {vref}",
+        "vcms   vcms   0   0.6",
+        "xrcm   vcms   vcm    0  rppd  w=1u  l=4u",
+        "ibias  vdd    bdio   20u",
+        "xmbd   bdio   bdio   0  0  sg13_lv_nmos  w=4u  l=1u  ng=2",
+        "xmbo   ibn    bdio   0  0  sg13_lv_nmos  w=4u  l=1u  ng=2",
+        "vpd    pd     0   0",
+        "vcal   cal    0   0",
+        "vclk   clk    0   0",
+        *[f"vcode{bit} code{bit} 0 dc 0" for bit in range(5)],
+        "vsp    sxp    0   dc 0.49 ac 0.5",
+        "vsn    sxn    0   dc 0.49 ac 0.5 180",
+        "xrxp   sxp    rxp    0  rppd  w=4u  l=4.7u",
+        "xrxn   sxn    rxn    0  rppd  w=4u  l=4.7u",
+        "xload  outp outn clk code0 code1 code2 code3 code4 vrefb vdd 0  next_stage",
+        "xres   rxp rxn outp outn code0 code1 code2 code3 code4 cal cal vcm ibn pd vdd 0  resonator",
+        *SEEDS,
+    ]
+
+
+def control(ports, vdd):
+    start, stop, points = SWEEP
+    index = int(round(math.log10(FREQUENCY / start) * points))
+    lines = ["set numdgt=12"]
+    for code in GAIN_CODES:
+        lines += [f"alter vcode{bit} dc={vdd if on else 0}" for bit, on in enumerate(testbench.bits(code))]
+        lines += [
+            "op",
+            f"ac dec {points} {start:.6g} {stop:.6g}",
+            "let ota = (v(outp)-v(outn))/(v(xres.vgp)-v(xres.vgn))",
+            f"wrdata blocks_ota{code}.txt ota",
+            "let vx = (v(rxp)-v(rxn))/2",
+            "let va = (v(xres.ap)-v(xres.an))/2",
+            "let vg = (v(xres.vgp)-v(xres.vgn))/2",
+            "let vo = (v(outn)-v(outp))/2",
+            f"wrdata blocks_nodes{code}.txt vx va vg vo",
+        ]
+        if code == GAIN_CODES[0]:
+            lines += [f"let port_frequency = real(frequency[{index}])", "print port_frequency"]
+            for name in ports:
+                for side in ("f", "r"):
+                    for end in ("a", "b"):
+                        vector = f"y_{name}_{side}_{end}"
+                        lines += [f"let {vector} = -i(v{end}_{name}_{side})[{index}]",
+                                  f"let {vector}_re = real({vector})", f"let {vector}_im = imag({vector})",
+                                  f"print {vector}_re {vector}_im"]
+    lines += ["let settled = 1", "print settled"]
+    return "\n".join(lines)
+
+
+def deck(text, vdd):
+    ports, _ = reading(text)
+    models = ngspice._flatten(ngspice.ROOT / "benches" / "bench_models.sp", set())
+    return "\n".join([
+        "model parameters from block simulations",
+        ngspice.header(),
+        text,
+        models,
+        *_two_port_lines(ports),
+        *_resonator_lines(),
+        ".control",
+        control(ports, vdd),
+        ".endc",
+        ".end",
+    ])
+
+
+# ---------------------------------------------------------------------------
+# Readings
+# ---------------------------------------------------------------------------
+
+def two_port(values, name, frequency=FREQUENCY):
+    """(series, shunt at a, shunt at b) of one measurement, each (conductance S, capacitance F)."""
+    def admittance(side, end):
+        key = f"y_{name}_{side}_{end}"
+        try:
+            return complex(values[f"{key}_re"][-1], values[f"{key}_im"][-1])
+        except KeyError:
+            raise ngspice.SimulationError(f"blocks: no reading {key}") from None
+
+    y11, y21 = admittance("f", "a"), admittance("f", "b")
+    y12, y22 = admittance("r", "a"), admittance("r", "b")
+    omega = 2 * math.pi * frequency
+    series = -(y12 + y21) / 2
+    parts = (series, y11 - series, y22 - series)
+    return [[part.real, part.imag / omega] for part in parts]
+
+
+def ota_gain(place, code):
+    table = spectrum.read_table(place / f"blocks_ota{code}.txt", 3)
+    return {"frequency": table[:, 0].tolist(), "real": table[:, 1].tolist(), "imag": table[:, 2].tolist()}
+
+
+def nodes(place, code):
+    """Half-circuit voltages of X, A, G and the output (outn) over the sweep, by name."""
+    table = spectrum.read_table(place / f"blocks_nodes{code}.txt", 12)
+    found = {"frequency": table[:, 0]}
+    for index, name in enumerate(("x", "a", "g", "out")):
+        found[name] = table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2]
+    return found
+
+
+def measure(place=None, text=None, corner="typical"):
+    """Model parameters of the corner under test, from one ngspice run."""
+    place = place or ngspice.folder()
+    text = text or ngspice.circuit()
+    vdd = ngspice.parameter("vdd", 1.2)
+    ports, wires = reading(text)
+    values, _ = ngspice.run("blocks", deck(text, vdd), place, minutes=10)
+    if "settled" not in values:
+        raise ngspice.SimulationError("blocks: the run did not finish")
+    read_at = values.get("port_frequency", [0.0])[-1]
+    if abs(read_at / FREQUENCY - 1) > 0.01:
+        raise ngspice.SimulationError(f"blocks: the two-ports were read at {read_at:.6g} Hz, not near {FREQUENCY:g}")
+    found = {name: two_port(values, name, read_at) for name in ports}
+    for name, port in found.items():
+        if not all(numpy.isfinite(value) for part in port for value in part):
+            raise ngspice.SimulationError(f"blocks: {name} reads a value that is not finite")
+    ota = {code: ota_gain(place, code) for code in GAIN_CODES}
+    found = model_parameters.Parameters.from_blocks(found, wires, ota, corner=corner)
+    return found.with_extras({code: nodes(place, code) for code in GAIN_CODES})

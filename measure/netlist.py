@@ -1,0 +1,88 @@
+# ============================================================================
+# netlist.py   instance lines of the stage's subcircuits
+# ============================================================================
+"""Devices of a subcircuit as the netlist gives them, for the model's reading."""
+
+import dataclasses
+import re
+
+from .ngspice import SimulationError
+
+# words that start a parameter list
+PARAMETER = re.compile(r"^[A-Za-z_]\w*=")
+
+# number of nodes of each device model the model reads
+NODES = {"rppd": 3, "rsil": 3, "cap_cmim": 2, "cparasitic": 2, "sg13_lv_nmos": 4, "sg13_lv_pmos": 4,
+         "cap_bank": 14}
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    nodes: tuple
+    model: str
+    parameters: dict
+
+
+def number(text):
+    """A SPICE number with its scale suffix; braces and expressions fail."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise SimulationError(f"not a plain number: {text!r}")
+    return float(match[1]) * SUFFIX.get(match[2] or "", 1.0)
+
+
+def body(text, name):
+    """Lines of subcircuit NAME without its .subckt and .ends lines, continuations joined."""
+    lines = text.replace("\n+", " ").splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{re.escape(name)}\s", line, re.I)), None)
+    if start is None:
+        raise SimulationError(f"the netlist has no subcircuit {name}")
+    for end in range(start + 1, len(lines)):
+        if re.match(r"\s*\.ends\b", lines[end], re.I):
+            return lines[start + 1:end]
+    raise SimulationError(f"subcircuit {name} has no .ends")
+
+
+def devices(text, name):
+    """Every subcircuit instance of subcircuit NAME whose model the model reads."""
+    found = []
+    for line in body(text, name):
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        plain = [word for word in words[1:] if not PARAMETER.match(word)]
+        model = plain[-1].lower()
+        if model not in NODES:
+            continue
+        nodes = tuple(word.lower() for word in plain[:-1])
+        if len(nodes) != NODES[model]:
+            raise SimulationError(f"{name}: {words[0]} has {len(nodes)} nodes, {model} takes {NODES[model]}")
+        parameters = {}
+        for word in words[1:]:
+            if PARAMETER.match(word):
+                key, _, value = word.partition("=")
+                parameters[key.lower()] = value
+        found.append(Device(words[0].lower(), nodes, model, parameters))
+    return found
+
+
+def between(found, model, first, second):
+    """The devices of a model whose first two nodes are the given nets, either way round."""
+    return [device for device in found if device.model == model and {device.nodes[0], device.nodes[1]} == {first, second}]
+
+
+def one(found, model, first, second, where):
+    matches = between(found, model, first, second)
+    if len(matches) != 1:
+        raise SimulationError(f"{where}: expected one {model} between {first} and {second}, found {len(matches)}")
+    return matches[0]
+
+
+def wire(found, node):
+    """Estimated wire capacitance on a net, in F."""
+    return sum(number(device.parameters["c"]) for device in found
+               if device.model == "cparasitic" and node in device.nodes[:1])

@@ -1,0 +1,68 @@
+# ============================================================================
+# stage.py   small-signal response of the whole stage
+# ============================================================================
+"""The stage from its pins to its outputs with the clocks held: lattice,
+prefilter, the DAC's legs frozen at mid-scale, and the biquad. Gains are
+differential output over differential pin voltage, as the AC testbenches
+read them.
+"""
+
+import math
+
+import numpy
+
+from . import biquad, dac, lattice, network, prefilter
+from . import parameters as known
+
+NODES = ("pin", "lattice_out", "x", "a", "g", "out")
+PEAK_SWEEP = (6e6, 16e6, 81)
+
+
+def circuit(frequency, code, parameters=None, rc_scale=1.0):
+    parameters = parameters or known.typical()
+    half = network.HalfCircuit(NODES, frequency)
+    lattice.stamp(half, parameters, code, "pin", "lattice_out", rc_scale)
+    prefilter.stamp(half, parameters, code, "lattice_out", "x", rc_scale)
+    dac.stamp(half, parameters, "x", rc_scale)
+    biquad.stamp(half, parameters, code, "x", "a", "g", "out", rc_scale)
+    return half
+
+
+def gain(frequency, code, parameters=None, rc_scale=1.0):
+    """Complex gain from the pins to the outputs, v(outp,outn) / v(inp,inn).
+
+    The half circuit's output node is outn, so the differential output is
+    minus twice it against twice the pin's half.
+    """
+    half = circuit(frequency, code, parameters, rc_scale)
+    half.drive("pin", 1.0)
+    return -half.solve()["out"]
+
+
+def transimpedance(frequency, code, parameters=None, rc_scale=1.0):
+    """Differential output per unit of half-circuit current into X, the pins held."""
+    half = circuit(frequency, code, parameters, rc_scale)
+    half.drive("pin", 0.0)
+    half.inject("x", 1.0)
+    return -2 * half.solve()["out"]
+
+
+def peak(code, parameters=None, rc_scale=1.0, sweep=PEAK_SWEEP):
+    """(frequency, height) of the largest |gain|, refined by a parabola in log magnitude and one finer pass."""
+    start, stop, points = sweep
+    frequency = numpy.linspace(start / rc_scale, stop / rc_scale, points)
+    magnitude = numpy.abs(gain(frequency, code, parameters, rc_scale))
+    index = int(numpy.argmax(magnitude))
+    if index in (0, points - 1):
+        raise ValueError(f"code {code}, RC scale {rc_scale}: the peak lies outside "
+                         f"{frequency[0] / 1e6:.3f} to {frequency[-1] / 1e6:.3f} MHz")
+    step = frequency[1] - frequency[0]
+    fine = numpy.linspace(frequency[index] - step, frequency[index] + step, 21)
+    magnitude = numpy.abs(gain(fine, code, parameters, rc_scale))
+    index = int(numpy.argmax(magnitude))
+    index = min(max(index, 1), len(fine) - 2)
+    left, middle, right = numpy.log(magnitude[index - 1:index + 2])
+    bend = left - 2 * middle + right
+    shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
+    height = math.exp(middle - 0.25 * (left - right) * shift)
+    return float(fine[index] + shift * (fine[1] - fine[0])), height

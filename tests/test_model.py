@@ -1,0 +1,286 @@
+# ============================================================================
+# test_model.py   known answers of the model's block equations
+# ============================================================================
+import math
+import pathlib
+
+import numpy
+import pytest
+
+from measure import blocks, netlist, ngspice
+from model import biquad, calibration, dac, lattice, network, noise, oscillation, parameters, quantiser, residue, stage
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+# ---------------------------------------------------------------------------
+# Half circuit
+# ---------------------------------------------------------------------------
+
+def test_divider_and_crossed_lattice():
+    half = network.HalfCircuit(("in", "out"), [1e6])
+    half.series("in", "out", 1 / 1000)
+    half.shunt("out", 1 / 3000)
+    half.drive("in", 1.0)
+    assert half.solve()["out"][0] == pytest.approx(0.75)
+
+    # unloaded lattice: series R to its own output, C across to the other
+    r, c = 1000.0, 10e-12
+    frequency = numpy.array([1e6, 10e6, 30e6])
+    half = network.HalfCircuit(("in", "out"), frequency)
+    half.series("in", "out", 1 / r)
+    half.series("in", "out", 2j * math.pi * frequency * c, crossed=True)
+    half.drive("in", 1.0)
+    assert numpy.allclose(half.solve()["out"], lattice.all_pass(frequency, r, c))
+    assert numpy.allclose(numpy.abs(lattice.all_pass(frequency, r, c)), 1)
+    assert numpy.angle(lattice.all_pass(1 / (2 * math.pi * r * c), r, c)) == pytest.approx(-math.pi / 2)
+
+
+def test_resistor_across_the_pair_is_half_to_ground():
+    half = network.HalfCircuit(("in", "a"), [1e6])
+    half.series("in", "a", 1 / 1000)
+    half.two_port("a", "a", (1 / 2000, 0, 0), crossed=True)
+    half.drive("in", 1.0)
+    assert half.solve()["a"][0] == pytest.approx(0.5)
+
+
+def test_biquad_with_a_large_gain_is_the_textbook_response():
+    r1, r2, r3, c1, c2 = 221.0, 4810.0, 370.0, 16e-12, 16e-12
+    frequency = numpy.linspace(5e6, 15e6, 11)
+    omega = 2j * math.pi * frequency
+    half = network.HalfCircuit(("x", "a", "g", "out"), frequency)
+    half.series("x", "a", 1 / r1)
+    half.series("a", "a", 1 / r3, crossed=True)
+    half.series("a", "g", omega * c2)
+    half.series("out", "a", omega * c1)
+    half.series("g", "out", 1 / r2)
+    half.inverting_amplifier("out", "g", 1e9)
+    half.drive("x", 1.0)
+    assert numpy.allclose(half.solve()["out"], biquad.ideal(frequency, r1, r2, r3, c1, c2), rtol=1e-6)
+    centre = biquad.centre_hz(r1, r2, r3, c1, c2)
+    assert numpy.abs(biquad.ideal(centre, r1, r2, r3, c1, c2)) > numpy.abs(biquad.ideal(centre * 1.01, r1, r2, r3, c1, c2))
+    assert numpy.abs(biquad.ideal(centre, r1, r2, r3, c1, c2)) > numpy.abs(biquad.ideal(centre * 0.99, r1, r2, r3, c1, c2))
+
+
+def test_finite_gain_lowers_the_peak():
+    r1, r2, r3, c1, c2 = 221.0, 4810.0, 370.0, 16e-12, 16e-12
+
+    def peak(gain):
+        frequency = numpy.linspace(8e6, 12e6, 4001)
+        omega = 2j * math.pi * frequency
+        half = network.HalfCircuit(("x", "a", "g", "out"), frequency)
+        half.series("x", "a", 1 / r1)
+        half.series("a", "a", 1 / r3, crossed=True)
+        half.series("a", "g", omega * c2)
+        half.series("out", "a", omega * c1)
+        half.series("g", "out", 1 / r2)
+        half.inverting_amplifier("out", "g", gain * numpy.ones(len(frequency)))
+        half.drive("x", 1.0)
+        return frequency[numpy.argmax(numpy.abs(half.solve()["out"]))]
+
+    assert peak(30 / (1 + 1j * 3)) < peak(1e6)
+
+
+# ---------------------------------------------------------------------------
+# Quantiser and DAC
+# ---------------------------------------------------------------------------
+
+def test_quantiser_levels_and_offsets():
+    decided = quantiser.decisions([0.0, 0.12, -0.4, 0.36])
+    assert list(quantiser.level(decided)) == pytest.approx([0.0, 0.1, -0.4, 0.4])
+    offsets = numpy.zeros(8)
+    offsets[4] = 0.08   # +50 mV comparator trips at 130 mV
+    assert quantiser.level(quantiser.decisions([0.12], offsets))[0] == pytest.approx(0.0)
+    offsets[4] = -0.08
+    assert quantiser.level(quantiser.decisions([-0.02], offsets))[0] == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        quantiser.decisions([0.0], numpy.zeros(7))
+    assert list(quantiser.sampling_instants(3, 25e-9, 0.2e-9)) == pytest.approx([0.2e-9, 25.2e-9, 50.2e-9])
+
+
+def test_hold_weights_fs_over_four_by_sinc_and_delays_a_period():
+    held = dac.hold(10e6, 0.4e-9)
+    assert abs(held) == pytest.approx(0.9003, abs=1e-4)
+    assert numpy.angle(held) == pytest.approx(-2 * math.pi * 10e6 * 25.4e-9, abs=1e-9)
+    assert abs(dac.hold(40e6, 0.0)) == pytest.approx(0, abs=1e-12)
+    assert abs(dac.hold(30e6, 0.0)) == pytest.approx(abs(math.sin(0.75 * math.pi) / (0.75 * math.pi)))
+
+
+def test_element_weights():
+    weights = dac.weights([1, 1, 1, 1, 1, 1, 1, 1.08])
+    assert weights[-1] / weights[0] == pytest.approx(1.08)
+    assert weights.mean() == pytest.approx(1)
+    with pytest.raises(ValueError):
+        dac.weights([1] * 7)
+    with pytest.raises(ValueError):
+        dac.weights([1] * 7 + [0])
+
+
+# ---------------------------------------------------------------------------
+# Calibration
+# ---------------------------------------------------------------------------
+
+def test_counts_and_centred_target():
+    assert calibration.count(10e6) == 256
+    assert calibration.count(9.99e6) == 256
+    assert calibration.count(10.01e6) == 255
+    assert calibration.centred_target(1.0, 0.0208) == 258
+    assert calibration.centred_target(0.957, 0.0208) == 269
+    with pytest.raises(ValueError):
+        calibration.count(0.0)
+
+
+def test_settled_pull():
+    assert calibration.settled_ratio(0.965, 0.15, 0.055) == pytest.approx(0.957, abs=5e-4)
+    assert calibration.settled_ratio(0.965, 0.2, 0.055) < calibration.settled_ratio(0.965, 0.1, 0.055)
+
+
+def test_search_time_and_order_of_trials():
+    frequencies = {16: 9.0e6, 8: 9.6e6, 12: 9.3e6, 10: 9.45e6, 9: 9.55e6}
+    landing = calibration.search(lambda code: frequencies[code], target=269, start_s=1e-6)
+    assert [trial[0] for trial in landing.trials] == [16, 8, 12, 10, 9]
+    assert landing.code == 9
+    expected = 1e-6 + sum(68 / frequencies[code] + 2 / 40e6 for code in frequencies)
+    assert landing.time_s == pytest.approx(expected)
+
+
+def test_sweep_finds_the_worst_in_both_orders():
+    def peak(code, rc):
+        return 10e6 * 1.3 / ((1 + 0.02 * code) * rc)
+
+    worst = calibration.sweep(peak, 1.0, 258, spread=(0.9, 1.1, 0.01))
+    low, high = worst["window"]
+    assert -0.02 < low < 0 < high < 0.02
+    assert abs(worst["error"]) == pytest.approx(max(-low, high))
+    assert worst["points"] > 21
+
+
+def test_peak_table_interpolates_a_smooth_peak():
+    table = calibration.PeakTable(lambda code, rc: 1e7 / (rc * (1 + 0.02 * code)))
+    assert table(3, 1.0234) == pytest.approx(1e7 / (1.0234 * 1.06), rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def test_thermal_current_and_integral():
+    assert noise.current_density(1000, 300) == pytest.approx(1.657e-23, rel=1e-3)
+    assert noise.integrate([0, 1e6], [1e-12, 1e-12]) == pytest.approx(1e-3)
+
+
+def test_noise_grows_with_temperature_and_ota_density():
+    cold, _ = noise.input_referred(14, 253.15, ota_density=1e-9)
+    hot, shares = noise.input_referred(14, 358.15, ota_density=1e-9)
+    louder, _ = noise.input_referred(14, 358.15, ota_density=4e-9)
+    assert hot / cold == pytest.approx(math.sqrt(358.15 / 253.15), rel=0.05)
+    assert louder > hot
+    assert set(shares) >= {"lattice_arms", "r1", "r2", "r3", "dac", "ota"}
+
+
+# ---------------------------------------------------------------------------
+# Parameters and the stage
+# ---------------------------------------------------------------------------
+
+def test_typical_parameters_and_bank_steps():
+    typical = parameters.typical()
+    assert typical.corner == "typical"
+    zero = typical.bank("c1_bank", 0, [10e6])[0]
+    three = typical.bank("c1_bank", 3, [10e6])[0]
+    one = typical.bank("c1_bank", 1, [10e6])[0]
+    two = typical.bank("c1_bank", 2, [10e6])[0]
+    assert three - zero == pytest.approx((one - zero) + (two - zero))
+    assert (one - zero).imag > 0
+    with pytest.raises(parameters.ParameterError):
+        typical.bank("c1_bank", 32, [10e6])
+
+
+def test_garbled_or_incomplete_parameter_files_fail(tmp_path):
+    broken = tmp_path / "broken.toml"
+    broken.write_text("corner = \n")
+    with pytest.raises(parameters.ParameterError):
+        parameters.Parameters.read(broken)
+    with pytest.raises(parameters.ParameterError):
+        parameters.Parameters.read(tmp_path / "missing.toml")
+    short = tmp_path / "short.toml"
+    short.write_text(parameters.TYPICAL.read_text().replace("\nr2 ", "\nr9 "))
+    with pytest.raises(parameters.ParameterError, match="r2"):
+        parameters.Parameters.read(short)
+
+
+def test_stage_peak_and_oscillation():
+    peak16 = oscillation.peak_hz(16)
+    assert 9e6 < peak16 < 10.5e6
+    assert oscillation.frequency_hz(16) == pytest.approx(oscillation.RATIO * peak16)
+    assert oscillation.peak_hz(0) > oscillation.peak_hz(16) > oscillation.peak_hz(31)
+    assert oscillation.peak_hz(16, 1.1) == pytest.approx(peak16 / 1.1, rel=0.01)
+    assert abs(stage.gain([10e6], 14)[0]) == pytest.approx(2.0, abs=0.2)
+    with pytest.raises(ValueError):
+        oscillation.peak_hz(32)
+    with pytest.raises(ValueError):
+        oscillation.peak_hz(3, 0.0)
+
+
+def test_residue_cancels_and_a_flipped_dac_does_not():
+    ideal = residue.Stage(4, 14, aperture=0.24e-9, delay=0.43e-9)
+    phases = numpy.linspace(0, math.pi / 2, 16, endpoint=False)
+    cancelled = ideal.peak(1, 0.4, phases)
+    assert 0.1 < cancelled < 0.8
+    original = residue.DAC_SIGN
+    try:
+        residue.DAC_SIGN = -original
+        flipped = residue.Stage(4, 14, aperture=0.24e-9, delay=0.43e-9).peak(1, 0.4, phases)
+    finally:
+        residue.DAC_SIGN = original
+    assert flipped > 3 * cancelled
+
+
+def test_an_offset_past_a_sample_moves_one_decision_and_the_residue():
+    ideal = residue.Stage(4, 14, aperture=0.24e-9, delay=0.43e-9)
+    waveform, decided = ideal.output(1, 0.4, 0.3)
+    assert decided[1, 7] == 1
+    offsets = numpy.zeros(8)
+    offsets[7] = 0.06   # the +350 mV comparator now trips at 410 mV, above the 380 mV sample
+    shifted, moved = ideal.output(1, 0.4, 0.3, offsets)
+    assert moved[1, 7] == -1 and numpy.sum(decided != moved) == 1
+    assert numpy.max(numpy.abs(shifted - waveform)) > 0.01
+
+
+# ---------------------------------------------------------------------------
+# Netlist reading and block readings
+# ---------------------------------------------------------------------------
+
+def test_netlist_reader():
+    text = (CASES / "model_netlist.sp").read_text()
+    found = netlist.devices(text, "lattice")
+    arm = netlist.one(found, "rppd", "outp", "inp", "lattice")
+    assert arm.parameters == {"w": "2u", "l": "7.21u"}
+    bank = netlist.one(found, "cap_bank", "outn", "inp", "lattice")
+    assert bank.parameters["nfixed"] == "99.5"
+    assert netlist.wire(found, "outp") == pytest.approx(40e-15)
+    assert netlist.number("2.5p") == pytest.approx(2.5e-12)
+    assert netlist.number("1meg") == pytest.approx(1e6)
+    with pytest.raises(ngspice.SimulationError):
+        netlist.number("{2*w}")
+    with pytest.raises(ngspice.SimulationError):
+        netlist.one(found, "rppd", "inp", "outn", "lattice")
+    with pytest.raises(ngspice.SimulationError):
+        netlist.devices(text, "prefilter")
+
+
+def test_two_port_of_a_resistor_with_end_capacitance():
+    r, c = 1000.0, 1e-15
+    omega = 2 * math.pi * blocks.FREQUENCY
+    y11 = complex(1 / r, omega * c)
+    values = {}
+    for side, (first, second) in {"f": (y11, -1 / r), "r": (-1 / r, y11)}.items():
+        for end, value in (("a", first), ("b", second)):
+            values[f"y_res_{side}_{end}_re"] = [complex(value).real]
+            values[f"y_res_{side}_{end}_im"] = [complex(value).imag]
+    series, first, second = blocks.two_port(values, "res")
+    assert series[0] == pytest.approx(1 / r)
+    assert first[1] == pytest.approx(c)
+    assert second[1] == pytest.approx(c)
+    del values["y_res_r_b_im"]
+    with pytest.raises(ngspice.SimulationError):
+        blocks.two_port(values, "res")
