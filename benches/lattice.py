@@ -13,7 +13,7 @@ DECK = ngspice.ROOT / "benches" / "lattice_tb.sp"
 
 
 def phase():
-    code, trials, _, _ = calibrate.calibrated()
+    code, trials, _ = calibrate.model_search()
     text = lattice.deck(DECK.read_text(), code, ngspice.header(), ngspice.circuit())
     values, _ = ngspice.run("lattice", text)
     return calibrate.report(code, trials) + lattice.figures(values)
