@@ -84,18 +84,25 @@ MODEL_ERROR = 0.002
 
 def spread_points(spread=SPREAD):
     low, high, step = spread
-    return [round(low + index * step, 6) for index in range(int(round((high - low) / step)) + 1)]
+    return [round(low + index * step, 9) for index in range(int(round((high - low) / step)) + 1)]
+
+
+def about_nominal(corner_rc, spread=SPREAD):
+    """The spread of RC scales at a corner whose own RC product is corner_rc, so that the product runs over the spread about nominal."""
+    low, high, step = spread
+    return low / corner_rc, high / corner_rc, step / corner_rc
 
 
 class PeakTable:
     """A code's peak against RC scale, from exact values on a coarse grid and cubic interpolation.
 
-    The peak is smooth in the RC scale, so four neighbouring points of a grid
-    in 1% steps give it to about 1e-7.
+    Four neighbouring points of a grid in 1% steps give the peak within
+    about 0.02%, the grain of the OTA's gain table.
     """
 
     def __init__(self, peak_of, spread=SPREAD, step=0.01):
         low, high, _ = spread
+        step = step * low / SPREAD[0]
         self.grid = [round(low - 2 * step + index * step, 9) for index in range(int(round((high - low) / step)) + 5)]
         self.step = step
         self.peak_of = peak_of

@@ -130,6 +130,12 @@ class Parameters:
             return numpy.zeros(numpy.shape(frequency), complex)
         return _across_codes(self.extras, code, frequency, f"{node}_real", f"{node}_imag")
 
+    def rc_product(self, reference):
+        """This corner's RC product over the reference's, from R2 and the C2 bank at code 0."""
+        own = self.ports["c2_bank_0"][0][1] / self.ports["r2"][0][0]
+        other = reference.ports["c2_bank_0"][0][1] / reference.ports["r2"][0][0]
+        return own / other
+
     # -----------------------------------------------------------------------
     # Files
     # -----------------------------------------------------------------------

@@ -284,3 +284,10 @@ def test_two_port_of_a_resistor_with_end_capacitance():
     del values["y_res_r_b_im"]
     with pytest.raises(ngspice.SimulationError):
         blocks.two_port(values, "res")
+
+
+def test_spread_about_nominal_and_corner_rc_product():
+    low, high, step = calibration.about_nominal(1.21)
+    assert low * 1.21 == pytest.approx(0.8) and high * 1.21 == pytest.approx(1.2) and step * 1.21 == pytest.approx(0.001)
+    typical = parameters.typical()
+    assert typical.rc_product(typical) == pytest.approx(1.0)
