@@ -9,9 +9,10 @@ ROWS    := tune gain stage noise wakeup powerdown stability oscillation
 BLOCKS  := clock comparator ladder dac_element dac_delay lattice prefilter resonator_ac next_stage_load
 CROSSED := comparator ladder dac_element dac_delay clock lattice prefilter stability tune powerdown
 CORNERS := typical,slow_hot,slow_cold,fast_hot,fast_cold
+comma   := ,
 MISMATCH ?= build/mismatch
 
-.PHONY: all typical blocks mismatch layout layout-plot test check method-check crossed clean
+.PHONY: all typical blocks mismatch layout layout-plot test check method-check crossed records clean
 
 # stage at typical, results table
 all: typical
@@ -70,6 +71,15 @@ crossed:
 	-signoff sim records/crossed.toml $(CROSSED) -j 8 --out build/crossed | tee build/crossed.log
 	-signoff sim $(CONFIG) $(CROSSED) --corner fast_hot --at vdd=1.14 -j 8 --out build/crossed_fast_low | tee -a build/crossed.log
 	-signoff sim $(CONFIG) $(CROSSED) --corner slow_cold --at vdd=1.26 -j 8 --out build/crossed_slow_high | tee -a build/crossed.log
+
+# model residue records at every corner: mismatch draws, band and level, long spectrum
+RECORDS ?= build/records
+records:
+	mkdir -p $(dir $(RECORDS))
+	signoff sim $(CONFIG) residue_record --corner $(CORNERS) -j 2 --out $(RECORDS) | tee $(RECORDS).log
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	    echo "== $$corner"; cat $(RECORDS)/spec/residue_record/$$corner/command.log; \
+	done | tee -a $(RECORDS).log
 
 clean:
 	rm -rf build

@@ -509,3 +509,33 @@ latches with fewer transistors (section 1), without the testbench loads.
        transient, and the wake-up runs grew from 1.1 to 1.7 us.
      - Taken back out. A cheaper load with the same kickback, and a
        resonator that discharges in power-down, must come first.
+
+9. Model of the stage
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model's stage peak ran 0.21 to 0.29% above the transistor
+       stage's at codes 0, 14, 16 and 31 (typical)
+     - The OTA's input pair and the calibration transconductor load the
+       virtual ground and node A with about 2.1 pF and 0.1 to 0.4 pF that
+       no modelled element holds.
+     - The block run solves the biquad's own currents at A and G from the
+       resonator block's node voltages, and the remainder enters the model
+       as an admittance at each node (within 0.08% at every corner).
+   * - The block run took 83 CPU-seconds at typical
+     - The resonator block's operating point fell back to gmin and source
+       stepping, which repeated the whole deck's matrix three times.
+     - Seeds at typical's levels for the OTA's nodes, with gmin stepping
+       off (10 CPU-seconds).
+   * - The calibration sweep landed 11 to 20% off at the slow and fast
+       corners
+     - The RC spread was applied on top of the corner's own RC product,
+       which already sits at 0.81 or 1.22 of nominal, so the bank ran out.
+     - The spread is taken about the nominal product, with the corner's
+       own product read from R2 and the C2 bank.

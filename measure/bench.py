@@ -3,9 +3,12 @@
 # ============================================================================
 import sys
 
+from model.parameters import ParameterError
+from model.record import RecordError
+
 from . import ngspice, search, spectrum
 
-FAILURES = (search.SearchError, ngspice.SimulationError, spectrum.ReadingError)
+FAILURES = (search.SearchError, ngspice.SimulationError, spectrum.ReadingError, ParameterError, RecordError, ValueError)
 
 
 def main(name, function):

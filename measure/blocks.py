@@ -22,7 +22,7 @@ from . import netlist, ngspice, spectrum, testbench
 
 FREQUENCY = 10e6
 # decade sweep, 200 points a decade; the two-ports are read at its point nearest 10 MHz
-SWEEP = (1e5, 400e6, 200)
+SWEEP = (1e4, 400e6, 200)
 GAIN_CODES = (0, 16, 31)
 BIT_CODES = (0, 1, 2, 4, 8, 16)
 

@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from measure import blocks, netlist, ngspice
-from model import biquad, calibration, dac, lattice, network, noise, oscillation, parameters, quantiser, residue, stage
+from model import biquad, calibration, dac, lattice, network, noise, oscillation, parameters, quantiser, record, residue, stage
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -291,3 +291,46 @@ def test_spread_about_nominal_and_corner_rc_product():
     assert low * 1.21 == pytest.approx(0.8) and high * 1.21 == pytest.approx(1.2) and step * 1.21 == pytest.approx(0.001)
     typical = parameters.typical()
     assert typical.rc_product(typical) == pytest.approx(1.0)
+
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+def test_mismatch_table_interpolates_the_inner_thresholds(tmp_path):
+    table = tmp_path / "mismatch.toml"
+    table.write_text("[nokit]\noffset_p50 = [1.0, 3.0]\noffset_n50 = [-1.0, 4.0]\noffset_p350 = [4.0, 9.0]\n"
+                     "offset_n350 = [2.0, 10.0]\nweight_sigma = 0.1\n")
+    means, sigmas, weight = record.mismatch(table, "nokit")
+    assert list(sigmas * 1e3) == pytest.approx([10, 8, 6, 4, 3, 5, 7, 9])
+    assert list(means * 1e3) == pytest.approx([2, 1, 0, -1, 1, 2, 3, 4])
+    assert weight == pytest.approx(0.001)
+    with pytest.raises(record.RecordError):
+        record.mismatch(table, "typical")
+    table.write_text("[nokit]\noffset_p50 = [1.0, 0.0]\noffset_n50 = [-1.0, 4.0]\noffset_p350 = [4.0, 9.0]\n"
+                     "offset_n350 = [2.0, 10.0]\nweight_sigma = 0.1\n")
+    with pytest.raises(record.RecordError):
+        record.mismatch(table, "nokit")
+
+
+def test_percentile_point_in_both_orders():
+    assert record.percentile_point(numpy.arange(1, 1001)) == 999
+    assert record.percentile_point(numpy.arange(1000, 0, -1)) == 999
+    with pytest.raises(record.RecordError):
+        record.percentile_point([])
+
+
+def test_monte_carlo_without_spread_is_the_nominal_peak():
+    model = residue.Stage(4, 14, aperture=0.24e-9, delay=0.43e-9)
+    phases = record.quarter_phases(8)
+    draws = record.monte_carlo(model, numpy.zeros(8), numpy.full(8, 1e-12), 1e-12, phases, draws=3)
+    assert numpy.allclose(draws, model.peak(1, 0.4, phases))
+    wide = record.monte_carlo(model, numpy.zeros(8), numpy.full(8, 0.02), 0.001, phases, draws=50)
+    assert wide.max() > draws[0]
+
+
+def test_spectrum_holds_the_tone_bin():
+    model = residue.Stage(64, 14, aperture=0.24e-9, delay=0.43e-9)
+    frequency, amplitude = record.spectrum(model, 15, 0.1, 0.0)
+    assert frequency[numpy.argmax(amplitude)] == pytest.approx(15 * 40e6 / 64)
+    assert frequency[-1] <= 20e6
