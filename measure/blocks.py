@@ -18,7 +18,7 @@ import numpy
 
 from model import parameters as model_parameters
 
-from . import netlist, ngspice, spectrum, testbench
+from . import extracted, netlist, ngspice, spectrum, testbench
 
 FREQUENCY = 10e6
 # decade sweep, 200 points a decade; the two-ports are read at its point nearest 10 MHz
@@ -51,25 +51,26 @@ def _switch(device, on):
     return f"{{a}} {'0' if on else 'high'} {{b}} high sg13_lv_pmos {sizes}"
 
 
-def _bank(device, code):
+def _bank(model, sizes, code):
     gates = " ".join("high" if code >> bit & 1 else "0" for bit in range(5))
     inverse = " ".join("0" if code >> bit & 1 else "high" for bit in range(5))
-    sizes = " ".join(f"{key}={value}" for key, value in device.parameters.items())
-    return f"{{a}} {{b}} {gates} {inverse} high 0 cap_bank {sizes}"
+    return f"{{a}} {{b}} {gates} {inverse} high 0 {model} {sizes}"
 
 
 def _banks(found, plus, minus, where):
-    """The cap_bank between two nets, oriented plus to minus."""
+    """(model, parameter text) of the cap_bank between two nets, oriented plus to minus."""
     device = netlist.one(found, "cap_bank", plus, minus, where)
     if device.nodes[0] != plus:
         raise netlist.SimulationError(f"{where}: the bank {device.name} runs from {device.nodes[0]}, expected {plus}")
-    return device
+    return "cap_bank", " ".join(f"{key}={value}" for key, value in device.parameters.items())
 
 
 def reading(text):
-    """(two-port measurements, wire loads) that the model needs from the circuit text.
+    """(two-port measurements, wire loads, extra subcircuits) that the model needs from the circuit text.
 
     A measurement is (instance text with {a} and {b}, DC level of a, of b).
+    A core given as an extracted, flat netlist has no cap_bank instances, so
+    each of its banks is gathered into a subcircuit of its own by net.
     """
     lattice = netlist.devices(text, "lattice")
     prefilter = netlist.devices(text, "prefilter")
@@ -100,12 +101,18 @@ def reading(text):
     banks = {
         "lattice_bank": (_banks(lattice, "outn", "inp", "lattice"), 0.6, 0.6),
         "prefilter_bank": (_banks(prefilter, "xp", "vss", "prefilter"), 0.5, 0.0),
-        "c2_bank": (_banks(core, "ap", "vgp", "resonator_core"), 0.6, 0.6),
-        "c1_bank": (_banks(core, "outn", "ap", "resonator_core"), 0.6, 0.6),
     }
-    for name, (device, first, second) in banks.items():
+    subcircuits = []
+    for name, plus, minus in (("c2_bank", "ap", "vgp"), ("c1_bank", "outn", "ap")):
+        if any(device.model == "cap_bank" for device in core):
+            banks[name] = (_banks(core, plus, minus, "resonator_core"), 0.6, 0.6)
+        else:
+            model, subcircuit = netlist.extracted_bank(text, "resonator_core", plus, minus)
+            subcircuits.append(subcircuit)
+            banks[name] = ((model, ""), 0.6, 0.6)
+    for name, ((model, sizes), first, second) in banks.items():
         for code in BIT_CODES:
-            ports[f"{name}_{code}"] = (_bank(device, code), first, second)
+            ports[f"{name}_{code}"] = (_bank(model, sizes, code), first, second)
 
     wires = {
         "pin": netlist.wire(lattice, "inp"),
@@ -115,7 +122,7 @@ def reading(text):
         "a": 0.0,
         "g": netlist.wire(resonator, "vgp"),
     }
-    return ports, wires
+    return ports, wires, subcircuits
 
 
 # ---------------------------------------------------------------------------
@@ -191,12 +198,13 @@ def control(ports, vdd):
 
 
 def deck(text, vdd):
-    ports, _ = reading(text)
+    ports, _, subcircuits = reading(text)
     models = ngspice._flatten(ngspice.ROOT / "benches" / "bench_models.sp", set())
     return "\n".join([
         "model parameters from block simulations",
         ngspice.header(),
         text,
+        *subcircuits,
         models,
         *_two_port_lines(ports),
         *_resonator_lines(),
@@ -246,8 +254,11 @@ def measure(place=None, text=None, corner="typical"):
     """Model parameters of the corner under test, from one ngspice run."""
     place = place or ngspice.folder()
     text = text or ngspice.circuit()
+    if not any(device.model == "cap_bank" for device in netlist.devices(text, "resonator_core")):
+        # an extracted core writes each finger as a device of its own
+        text = extracted.merge_parallel(text)
     vdd = ngspice.parameter("vdd", 1.2)
-    ports, wires = reading(text)
+    ports, wires, _ = reading(text)
     values, _ = ngspice.run("blocks", deck(text, vdd), place, minutes=10)
     if "settled" not in values:
         raise ngspice.SimulationError("blocks: the run did not finish")

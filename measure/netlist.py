@@ -86,3 +86,66 @@ def wire(found, node):
     """Estimated wire capacitance on a net, in F."""
     return sum(number(device.parameters["c"]) for device in found
                if device.model == "cparasitic" and node in device.nodes[:1])
+
+
+# ---------------------------------------------------------------------------
+# Banks of an extracted core
+# ---------------------------------------------------------------------------
+
+BANK_PORTS = ("plus", "minus") + tuple(f"gate{bit}" for bit in range(5)) + tuple(f"gateb{bit}" for bit in range(5)) + ("vdd", "vss")
+
+
+def extracted_bank(text, name, plus, minus):
+    """A subcircuit with cap_bank's ports holding one bank of an extracted, flat subcircuit NAME.
+
+    The bank is every cap_cmim unit from plus to minus or to a bit's bottom
+    plate, every switch on a bottom plate and every extracted capacitance on
+    a bottom plate or from plus to minus. A bottom plate is a net that a
+    unit joins to plus and a switch joins to minus. Nets that are none of
+    these nor a port are taken to vss.
+    Returns (subcircuit name, text).
+    """
+    lines = [line.split("$")[0].split() for line in body(text, name)]
+    lines = [words for words in lines if words]
+    units, switches, wires = [], [], []
+    for words in lines:
+        kind = words[0][0].lower()
+        if kind == "x" and len(words) > 5 and words[5].lower() in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            switches.append(words)
+        elif kind == "x" and len(words) > 3 and words[3].lower() == "cap_cmim":
+            units.append(words)
+        elif kind == "c" and len(words) >= 4:
+            wires.append(words)
+
+    plates = {words[2].lower() if words[1].lower() == plus else words[1].lower()
+              for words in units if plus in (words[1].lower(), words[2].lower())} - {plus, minus}
+    bottoms = {net for net in plates
+               if any(net in (words[1].lower(), words[3].lower()) and minus in (words[1].lower(), words[3].lower())
+                      for words in switches)}
+    if not bottoms:
+        raise SimulationError(f"{name}: no bank bottom plate between {plus} and {minus}")
+
+    ports = {plus: "plus", minus: "minus"} | {port: port for port in BANK_PORTS[2:]}
+
+    def net(word):
+        word = word.lower()
+        return ports.get(word, word if word in bottoms else "vss")
+
+    kept = []
+    for words in units:
+        ends = {words[1].lower(), words[2].lower()}
+        if plus in ends and ends & (bottoms | {minus}) and len(ends) == 2:
+            kept.append(" ".join([words[0], net(words[1]), net(words[2])] + words[3:]))
+    for words in switches:
+        if {words[1].lower(), words[3].lower()} & bottoms:
+            kept.append(" ".join([words[0]] + [net(word) for word in words[1:5]] + words[5:]))
+    for words in wires:
+        ends = {words[1].lower(), words[2].lower()}
+        if ends & bottoms or ends == {plus, minus}:
+            kept.append(" ".join([words[0], net(words[1]), net(words[2])] + words[3:]))
+    gates = {word.lower() for words in switches if {words[1].lower(), words[3].lower()} & bottoms for word in words[2:3]}
+    if not gates <= set(BANK_PORTS[2:12]):
+        raise SimulationError(f"{name}: the bank from {plus} to {minus} has switch gates {sorted(gates)}, "
+                              "expected gate0 to gate4 and gateb0 to gateb4")
+    subcircuit = f"extracted_bank_{plus}_{minus}"
+    return subcircuit, "\n".join([f".subckt {subcircuit} " + " ".join(BANK_PORTS), *kept, f".ends {subcircuit}"])

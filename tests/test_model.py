@@ -334,3 +334,18 @@ def test_spectrum_holds_the_tone_bin():
     frequency, amplitude = record.spectrum(model, 15, 0.1, 0.0)
     assert frequency[numpy.argmax(amplitude)] == pytest.approx(15 * 40e6 / 64)
     assert frequency[-1] <= 20e6
+
+
+def test_extracted_bank_gathers_its_units_switches_and_wiring():
+    text = (CASES / "extracted_core.sp").read_text()
+    name, subcircuit = netlist.extracted_bank(text, "resonator_core", "ap", "vgp")
+    lines = subcircuit.splitlines()
+    assert name == "extracted_bank_ap_vgp"
+    assert lines[0].split()[2:] == list(netlist.BANK_PORTS)
+    assert sum("cap_cmim" in line for line in lines) == 5          # two fixed, one bit 0, two bit 1
+    assert sum("sg13_lv_" in line for line in lines) == 3
+    assert "X10" not in subcircuit and "X9" not in subcircuit and "X11" not in subcircuit
+    assert "Cw0" not in subcircuit and "Cw3 plus minus" in subcircuit and "Cw2 vss xc2p_bot1" in subcircuit
+    assert "X5 minus gateb0 xc2p_bot0 vdd sg13_lv_pmos" in subcircuit
+    with pytest.raises(ngspice.SimulationError):
+        netlist.extracted_bank(text, "resonator_core", "outn", "ap")
