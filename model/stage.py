@@ -66,3 +66,38 @@ def peak(code, parameters=None, rc_scale=1.0, sweep=PEAK_SWEEP):
     shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
     height = math.exp(middle - 0.25 * (left - right) * shift)
     return float(fine[index] + shift * (fine[1] - fine[0])), height
+
+
+def input_path(frequency, code, parameters=None, rc_scale=1.0):
+    """X's half-circuit voltage per volt at the pins, through the lattice and R_in under X's real load."""
+    half = circuit(frequency, code, parameters, rc_scale)
+    half.drive("pin", 1.0)
+    return half.solve()["x"]
+
+
+def quantiser_path(frequency, code, parameters=None, aperture=0.0, delay=0.0, rc_scale=1.0):
+    """X's half-circuit voltage per volt at the pins through an ideal quantiser and the DAC, pins held.
+
+    A level q drives the eight legs with q / STEP_V decisions of +-vref/2
+    each, sampled at the aperture and held from half a period plus the
+    DAC's delay, so the path delays by a period plus the delay less the
+    aperture and weights by sinc(f T).
+    """
+    from . import quantiser, residue
+
+    frequency = numpy.asarray(frequency, float)
+    half = circuit(frequency, code, parameters, rc_scale)
+    half.drive("pin", 0.0)
+    legs = sum(dac.ELEMENTS // 2 * dac.leg_admittance(parameters or known.typical(), frequency, switch, rc_scale)
+               for switch in "pn") / dac.ELEMENTS
+    # one volt on the half circuit's pin is two volts of differential input to the flash
+    half.inject("x", 2 * residue.DAC_SIGN * residue.VREF_V / 2 * legs / (quantiser.STEP_V / 2))
+    sampled = numpy.exp(2j * numpy.pi * frequency * aperture)
+    return half.solve()["x"] * sampled * dac.hold(frequency, delay)
+
+
+def path_mismatch(frequency, code, parameters=None, aperture=0.0, delay=0.0, rc_scale=1.0):
+    """(gain error, phase error in degrees) of the quantiser path against the input path at X."""
+    ratio = -quantiser_path(frequency, code, parameters, aperture, delay, rc_scale) / input_path(
+        frequency, code, parameters, rc_scale)
+    return numpy.abs(ratio) - 1, numpy.degrees(numpy.angle(ratio))

@@ -349,3 +349,10 @@ def test_extracted_bank_gathers_its_units_switches_and_wiring():
     assert "X5 minus gateb0 xc2p_bot0 vdd sg13_lv_pmos" in subcircuit
     with pytest.raises(ngspice.SimulationError):
         netlist.extracted_bank(text, "resonator_core", "outn", "ap")
+
+
+def test_paths_match_at_the_centre_and_the_delay_moves_the_phase():
+    gain, phase = stage.path_mismatch([10e6], 14, aperture=0.24e-9, delay=0.43e-9)
+    assert abs(gain[0]) < 0.05 and abs(phase[0]) < 2
+    _, later = stage.path_mismatch([10e6], 14, aperture=0.24e-9, delay=0.53e-9)
+    assert later[0] - phase[0] == pytest.approx(-360 * 10e6 * 0.1e-9, abs=1e-6)
