@@ -22,7 +22,7 @@ DRAWS = 1000
 BAND_CLOCKS = 800
 BAND_MHZ = (7.55, 8.0, 8.5, 9.0, 9.5, 10.0, 10.5, 11.0, 11.5, 12.0, 12.45)
 LEVELS_DB = (0, -1, -3, -6, -12, -20)
-BAND_PHASES = numpy.linspace(0, 2 * math.pi, 8, endpoint=False)
+BAND_PHASES = record.quarter_phases(16)
 
 # long spectrum, a prime number of cycles in 2048 clocks near 10 MHz
 SPECTRUM_CLOCKS = 2048

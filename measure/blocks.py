@@ -21,18 +21,13 @@ from model import parameters as model_parameters
 from . import extracted, netlist, ngspice, spectrum, testbench
 
 FREQUENCY = 10e6
-# decade sweep, 200 points a decade; the two-ports are read at its point nearest 10 MHz
-SWEEP = (1e4, 400e6, 200)
+# decade sweep, 100 points a decade; the two-ports are read at its point nearest 10 MHz
+SWEEP = (1e4, 400e6, 100)
 GAIN_CODES = (0, 16, 31)
 BIT_CODES = (0, 1, 2, 4, 8, 16)
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
-# Without a seed the resonator's operating point took source stepping, five
-# times the CPU of the rest of the run. These are typical's levels.
-SEEDS = (".nodeset v(outp)=0.65 v(outn)=0.65 v(xres.vgp)=0.65 v(xres.vgn)=0.65",
-         ".nodeset v(xres.ap)=0.49 v(xres.an)=0.49 v(xres.xcore.cmc)=0.36",
-         ".options gminsteps=0")
 
 
 # ---------------------------------------------------------------------------
@@ -144,61 +139,77 @@ def _two_port_lines(ports):
 
 
 def _resonator_lines():
-    """The resonator block with X from 321 ohm and the next stage as its load, code from sources."""
-    return [
+    """The resonator block at each of GAIN_CODES, X from 321 ohm and the next stage as its load.
+
+    Each code has its own copy, so that one operating point serves all of
+    them: the code moves no DC level. The seeds are typical's levels;
+    without them the operating point took source stepping, five times the
+    CPU of the rest of the run.
+    """
+    lines = [
         "vdd    vdd    0   {vdd}",
         "vrefb  vrefb  0   {vref}",
         "vcms   vcms   0   0.6",
         "xrcm   vcms   vcm    0  rppd  w=1u  l=4u",
-        "ibias  vdd    bdio   20u",
-        "xmbd   bdio   bdio   0  0  sg13_lv_nmos  w=4u  l=1u  ng=2",
-        "xmbo   ibn    bdio   0  0  sg13_lv_nmos  w=4u  l=1u  ng=2",
         "vpd    pd     0   0",
         "vcal   cal    0   0",
         "vclk   clk    0   0",
-        *[f"vcode{bit} code{bit} 0 dc 0" for bit in range(5)],
         "vsp    sxp    0   dc 0.49 ac 0.5",
         "vsn    sxn    0   dc 0.49 ac 0.5 180",
-        "xrxp   sxp    rxp    0  rppd  w=4u  l=4.7u",
-        "xrxn   sxn    rxn    0  rppd  w=4u  l=4.7u",
-        "xload  outp outn clk code0 code1 code2 code3 code4 vrefb vdd 0  next_stage",
-        "xres   rxp rxn outp outn code0 code1 code2 code3 code4 cal cal vcm ibn pd vdd 0  resonator",
-        *SEEDS,
     ]
+    for code in GAIN_CODES:
+        levels = " ".join("high" if on else "0" for on in testbench.bits(code))
+        lines += [
+            f"ibias{code}  vdd  bdio{code}  20u",
+            f"xmbd{code}   bdio{code} bdio{code} 0 0  sg13_lv_nmos  w=4u  l=1u  ng=2",
+            f"xmbo{code}   ibn{code}  bdio{code} 0 0  sg13_lv_nmos  w=4u  l=1u  ng=2",
+            f"xrxp{code}   sxp  rxp{code}  0  rppd  w=4u  l=4.7u",
+            f"xrxn{code}   sxn  rxn{code}  0  rppd  w=4u  l=4.7u",
+            f"xload{code}  outp{code} outn{code} clk {levels} vrefb vdd 0  next_stage",
+            f"xres{code}   rxp{code} rxn{code} outp{code} outn{code} {levels} cal cal vcm ibn{code} pd vdd 0  resonator",
+            f".nodeset v(outp{code})=0.65 v(outn{code})=0.65 v(xres{code}.vgp)=0.65 v(xres{code}.vgn)=0.65",
+            f".nodeset v(xres{code}.ap)=0.49 v(xres{code}.an)=0.49 v(xres{code}.xcore.cmc)=0.36",
+        ]
+    return lines + [".options gminsteps=0"]
 
 
-def control(ports, vdd):
+def control(ports):
     start, stop, points = SWEEP
     index = int(round(math.log10(FREQUENCY / start) * points))
-    lines = ["set numdgt=12"]
+    lines = ["set numdgt=12", "op", f"ac dec {points} {start:.6g} {stop:.6g}"]
     for code in GAIN_CODES:
-        lines += [f"alter vcode{bit} dc={vdd if on else 0}" for bit, on in enumerate(testbench.bits(code))]
         lines += [
-            "op",
-            f"ac dec {points} {start:.6g} {stop:.6g}",
-            "let ota = (v(outp)-v(outn))/(v(xres.vgp)-v(xres.vgn))",
+            f"let ota = (v(outp{code})-v(outn{code}))/(v(xres{code}.vgp)-v(xres{code}.vgn))",
             f"wrdata blocks_ota{code}.txt ota",
-            "let vx = (v(rxp)-v(rxn))/2",
-            "let va = (v(xres.ap)-v(xres.an))/2",
-            "let vg = (v(xres.vgp)-v(xres.vgn))/2",
-            "let vo = (v(outn)-v(outp))/2",
+            f"let vx = (v(rxp{code})-v(rxn{code}))/2",
+            f"let va = (v(xres{code}.ap)-v(xres{code}.an))/2",
+            f"let vg = (v(xres{code}.vgp)-v(xres{code}.vgn))/2",
+            f"let vo = (v(outn{code})-v(outp{code}))/2",
             f"wrdata blocks_nodes{code}.txt vx va vg vo",
         ]
-        if code == GAIN_CODES[0]:
-            lines += [f"let port_frequency = real(frequency[{index}])", "print port_frequency"]
-            for name in ports:
-                for side in ("f", "r"):
-                    for end in ("a", "b"):
-                        vector = f"y_{name}_{side}_{end}"
-                        lines += [f"let {vector} = -i(v{end}_{name}_{side})[{index}]",
-                                  f"let {vector}_re = real({vector})", f"let {vector}_im = imag({vector})",
-                                  f"print {vector}_re {vector}_im"]
+    lines += [f"let port_frequency = real(frequency[{index}])", "print port_frequency"]
+    for name in ports:
+        for side in ("f", "r"):
+            for end in ("a", "b"):
+                vector = f"y_{name}_{side}_{end}"
+                lines += [f"let {vector} = -i(v{end}_{name}_{side})[{index}]",
+                          f"let {vector}_re = real({vector})", f"let {vector}_im = imag({vector})",
+                          f"print {vector}_re {vector}_im"]
     lines += ["let settled = 1", "print settled"]
     return "\n".join(lines)
 
 
-def deck(text, vdd):
+def distinct(ports):
+    """The measurements with repeats dropped, and the name whose reading each measurement takes."""
+    first, aliases = {}, {}
+    for name, measurement in ports.items():
+        aliases[name] = first.setdefault(measurement, name)
+    return {name: ports[name] for name in first.values()}, aliases
+
+
+def deck(text):
     ports, _, subcircuits = reading(text)
+    ports, _ = distinct(ports)
     models = ngspice._flatten(ngspice.ROOT / "benches" / "bench_models.sp", set())
     return "\n".join([
         "model parameters from block simulations",
@@ -209,7 +220,7 @@ def deck(text, vdd):
         *_two_port_lines(ports),
         *_resonator_lines(),
         ".control",
-        control(ports, vdd),
+        control(ports),
         ".endc",
         ".end",
     ])
@@ -257,15 +268,15 @@ def measure(place=None, text=None, corner="typical"):
     if not any(device.model == "cap_bank" for device in netlist.devices(text, "resonator_core")):
         # an extracted core writes each finger as a device of its own
         text = extracted.merge_parallel(text)
-    vdd = ngspice.parameter("vdd", 1.2)
     ports, wires, _ = reading(text)
-    values, _ = ngspice.run("blocks", deck(text, vdd), place, minutes=10)
+    values, _ = ngspice.run("blocks", deck(text), place, minutes=10)
     if "settled" not in values:
         raise ngspice.SimulationError("blocks: the run did not finish")
     read_at = values.get("port_frequency", [0.0])[-1]
     if abs(read_at / FREQUENCY - 1) > 0.01:
         raise ngspice.SimulationError(f"blocks: the two-ports were read at {read_at:.6g} Hz, not near {FREQUENCY:g}")
-    found = {name: two_port(values, name, read_at) for name in ports}
+    _, aliases = distinct(ports)
+    found = {name: two_port(values, aliases[name], read_at) for name in ports}
     for name, port in found.items():
         if not all(numpy.isfinite(value) for part in port for value in part):
             raise ngspice.SimulationError(f"blocks: {name} reads a value that is not finite")
