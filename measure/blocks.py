@@ -9,7 +9,8 @@ two-port. A bank is simulated at code 0 and with each bit on by itself,
 because its bits are parallel branches whose admittances add. The OTA's gain
 is taken from the resonator block itself, fed from a stand-in of X and
 loaded by the next stage, so that its output sees the load it has in the
-stage.
+stage. The same run gives the resonator's node voltages, from which the
+model takes what loads A and G beyond its own elements.
 """
 
 import math
@@ -25,9 +26,6 @@ FREQUENCY = 10e6
 SWEEP = (1e4, 400e6, 100)
 GAIN_CODES = (0, 16, 31)
 BIT_CODES = (0, 1, 2, 4, 8, 16)
-
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-
 
 
 # ---------------------------------------------------------------------------

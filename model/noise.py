@@ -11,7 +11,7 @@ and referred to the pins by the stage's gain.
 
 import numpy
 
-from . import dac, network, stage
+from . import dac, stage
 from . import parameters as known
 
 BOLTZMANN = 1.380649e-23
@@ -53,8 +53,11 @@ def _output_per_current(frequency, code, parameters, first, second, crossed):
     return -2 * half.solve()["out"]
 
 
-def group_densities(code, kelvin, parameters=None, band=BAND, ota_density=0.0):
-    """Input-referred noise density of each group, V^2/Hz over the band, by name."""
+def group_densities(code, kelvin, ota_density, parameters=None, band=BAND):
+    """Input-referred noise density of each group, V^2/Hz over the band, by name.
+
+    ota_density is the OTA's differential input noise in V/rtHz.
+    """
     parameters = parameters or known.typical()
     start, stop, points = band
     frequency = numpy.linspace(start, stop, points)
@@ -100,9 +103,9 @@ def _with_input_source(half):
     return -2 * voltages[:, half._at("out")]
 
 
-def input_referred(code, kelvin, parameters=None, band=BAND, ota_density=0.0):
+def input_referred(code, kelvin, ota_density, parameters=None, band=BAND):
     """(total uVrms, uVrms of each group) over the band."""
-    frequency, found = group_densities(code, kelvin, parameters, band, ota_density)
+    frequency, found = group_densities(code, kelvin, ota_density, parameters, band)
     shares = {group: integrate(frequency, density) * 1e6 for group, density in found.items()}
     total = integrate(frequency, sum(found.values())) * 1e6
     return total, shares
