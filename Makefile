@@ -12,7 +12,7 @@ CORNERS := typical,slow_hot,slow_cold,fast_hot,fast_cold
 comma   := ,
 MISMATCH ?= build/mismatch
 
-.PHONY: all typical blocks mismatch logic flow layout extract layout-plot plots records test check method-check eight-phase crossed clean
+.PHONY: all typical blocks mismatch logic flow model-typical layout extract layout-plot plots records test check method-check eight-phase crossed clean
 
 # stage at typical, results table
 all: typical
@@ -61,6 +61,10 @@ extract: layout
 layout-plot: layout
 	mkdir -p build/tmp/plot
 	TMPDIR=$(CURDIR)/build/tmp/plot klayout -zz -r layout/plot.py
+
+# the model's typical parameters, which the logic's testbench and target read
+model-typical: extract
+	$(PYTHON) scripts/model_typical.py
 
 # datasheet curves at typical, on the extracted core (needs matplotlib)
 plots: extract layout-plot

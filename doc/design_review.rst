@@ -310,13 +310,150 @@ its case stands in signoff/pending under the key named.
    * - 31
      - A growing oscillation runs low.
      - medium
-     - The ratio is taken from the loop's zero-phase crossing, but a
-       settled transient at typical disagrees with it by 1.5%.
-     - Open: oscillation_ratio_settled.
+     - The ratio is taken from a settled oscillation (finding 33).
+     - oscillation_ratio, settled transients.
    * - 32
      - The stage's peak and the resonator's peak differ.
      - medium
-     - Measured at 10.3%, not 1.25%, because X is fed from about 320 ohm
-       against R1 of 221 ohm. A search on ``|v(out)/v(X)|`` moves the typical
-       code from 13 to 20, where the stage gain is 1.849. Not fixed.
-     - tune testbench prints both peaks; open: biquad_peak_definition.
+     - Withdrawn: the resonator's peak that the rows judge is the stage's
+       peak from the pins, and the biquad's own peak is no figure of the
+       design (finding 33).
+     - tune testbench.
+
+4. Review of the corners work
+-----------------------------
+
+The figures below are from the testbench named, at typical unless a corner
+is named, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The calibration oscillation ran 7 to 9% above the stage's peak,
+       because a second pair put the loop's crossing on the biquad's own
+       peak.
+     - high
+     - The second pair is removed. The settled ratio R at code 16,
+       typical, enters the target count.
+     - oscillation_ratio rows on settled oscillations against the stage's
+       peak, codes 0, 16 and 31, every corner.
+   * - 34
+     - The settled pull followed an amplitude that moved 44% over the
+       corners.
+     - high
+     - The pair's tail is referenced to vcm across rppd, so the amplitude
+       sits at one set point.
+     - oscillation_ratio amplitude row, set point +- 20 mV.
+   * - 35
+     - The 85 to 7 pair ratio mismatched.
+     - medium
+     - The small pair is removed.
+     - oscillation_ratio rows.
+   * - 36
+     - The search's target count was one too high.
+     - high
+     - The target follows from the count rule and R, centred on 10 MHz
+       (model/oscillation.py), and the logic takes it as a parameter.
+     - tests/test_search.py sweeps the RC spread in 0.1% steps;
+       calibration.error_pct.
+   * - 37
+     - Comparator offset at the outer thresholds exceeds the residue
+       budget's 6 mV.
+     - high
+     - The model's record decides: 47 to 56% of full scale at 99.87% over
+       1000 draws at every corner (make records, schematic), below 80%, so
+       the comparator is kept.
+     - make records; comparator_offset_sigma stays listed.
+   * - 38
+     - The drawn core's common-mode margin fell unseen.
+     - medium
+     - Every stage testbench simulates the extracted core, and the stage's
+       stability testbench and the core's loop testbench run one deck
+       (measure/loop_break.py), combined in measure/margin.py.
+     - dm_stability and cm_stability on the extracted core, every corner.
+   * - 39
+     - The core's wiring put 1.44 pF on each virtual ground and shrank the
+       LSB step.
+     - medium
+     - Each bank group's line runs only through the rows that hold its
+       units (vgp 1.44 to 1.19 pF, bit 0's bottom plate 820 to 180 fF).
+       Ports still run to the cell's edge and dummies still hang on the
+       top-plate net.
+     - make extract prints the wiring of each signal net.
+   * - 40
+     - Power-down current at 85% of its limit.
+     - medium
+     - The powerdown testbench prints the current of each block. The bank
+       drivers, drawn in the core, are unchanged.
+     - powerdown row at fast_hot.
+   * - 41
+     - The first-stage tail ran 13 to 42% over its design current.
+     - medium
+     - Not changed yet. Equal fingers in the tail mirror and the CMFB tail
+       gave margins of 60.0 and 66.2 degrees at typical and a common-mode
+       margin of 49.4 degrees at fast_cold, against 51.9 (`signoff sim`
+       of the stability testbench at each corner, extracted), which a
+       whole check must confirm first.
+     - ota_margin testbench, which now also prints the pairs and the
+       transconductor with cal high.
+   * - 42
+     - The osc comparator was clocked in normal operation.
+     - medium
+     - Its clock is gated by cal, and it resets in power-down.
+     - logic testbench's pd cases; next_stage_load testbench.
+   * - 43
+     - The band edges carry twice the residue.
+     - medium
+     - None in the circuit. The model sweeps the band at every corner.
+     - make records: 62 to 68% at the band edges (model).
+   * - 44
+     - Measurement tests missed ten one-line mutations.
+     - medium
+     - Known-answer tests with asymmetric signals and unequal values in
+       both orders.
+     - tests/test_residue.py, test_power.py, test_margin.py.
+   * - 45
+     - The calibration start lifted ibn by about 50 mV.
+     - low
+     - The transconductor takes its current from a reference of its own
+       (3.7 to 4.4 mV left).
+     - oscillation testbench prints the step on ibn.
+   * - 46
+     - One 0.5% line counted two errors of the tuning budget.
+     - high
+     - The ratio within R +- 0.3% and the model within 0.2%, as separate
+       rows.
+     - oscillation_ratio; model_peak_agreement; calibration sweep with
+       both errors in both signs.
+   * - 47
+     - The lattice's line does not survive the tuning window.
+     - medium
+     - The budget says so; the lattice testbench prints its phase at the
+       searched code.
+     - lattice testbench at every corner.
+   * - 48
+     - A pd pulse shorter than a clock could corrupt a count unseen.
+     - medium
+     - pd sets a flag asynchronously that the clock clears, and any pd
+       throws away the current bit.
+     - logic testbench, pd pulses of 5 to 20 ns at five offsets from the
+       clock edge in every phase.
+   * - 49
+     - The first osc edge can come from the comparator's offset.
+     - medium
+     - The first edge counts only as part of a full period, 3 to 6 clocks,
+       and a watchdog covers each bit.
+     - logic testbench, osc stepping once then sticking.
+   * - 50
+     - The method check's tie band was narrower than the aperture is known.
+     - medium
+     - Not changed: the stage stays on gear, so no method is adopted that
+       the tie rule would judge.
+     - method_check record.
