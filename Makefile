@@ -12,7 +12,7 @@ CORNERS := typical,slow_hot,slow_cold,fast_hot,fast_cold
 comma   := ,
 MISMATCH ?= build/mismatch
 
-.PHONY: all typical blocks mismatch logic flow model-typical layout extract layout-plot plots records test check method-check eight-phase crossed clean
+.PHONY: all typical blocks mismatch logic flow model-typical layout extract layout-plot plots records test check method-check eight-phase band-edges crossed clean
 
 # stage at typical, results table
 all: typical
@@ -91,6 +91,11 @@ method-check: extract
 eight-phase: extract
 	mkdir -p build
 	signoff sim $(CONFIG) eight_phase --corner typical --out build/eight_phase | tee build/eight_phase.log
+
+# 0 dBFS residue at 7.55 and 12.45 MHz, typical
+band-edges: extract
+	mkdir -p build
+	signoff sim $(CONFIG) band_edges --corner typical --out build/band_edges | tee build/band_edges.log
 
 # shortest testbench of each block at the crossed corners, once, recorded;
 # a testbench that fails there is recorded and the next set still runs

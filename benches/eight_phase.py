@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import bench, calibrate, ngspice, residue, testbench  # noqa: E402
+from measure import bench, calibrate, ngspice, testbench  # noqa: E402
 
 PHASES = 8
 TONE_HZ = 10e6
@@ -29,13 +29,7 @@ def eight_phase():
 
     def peak(phase):
         delay = phase * testbench.PERIOD / PHASES
-        wave, _, _ = testbench.stage_run(f"phase{phase}", code, amplitude, seeds, place,
-                                         frequency=TONE_HZ, delay=delay)
-        found = residue.summary(wave, testbench.SETTLE + delay, testbench.FULL_SCALE, testbench.PERIOD)
-        reasons = residue.judge(found, levels=LEVELS)
-        if reasons:
-            raise residue.ReadingError(f"phase {phase}: the run does not stand: " + "; ".join(reasons))
-        return found["peak_output_pct"]
+        return testbench.peak_residue(f"phase{phase}", code, amplitude, seeds, place, TONE_HZ, delay, LEVELS)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         peaks = list(pool.map(peak, range(PHASES)))

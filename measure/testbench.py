@@ -216,6 +216,16 @@ def stage_run(name, code, amplitude, seeds, place, longest=None, options=None, f
     return wave, float(drawn[1] - drawn[0]) / (stop - SETTLE), parts
 
 
+def peak_residue(name, code, amplitude, seeds, place, frequency, delay=0.0, levels=9):
+    """Peak output in % of full scale of one 0 dBFS run, which must stand (residue.judge)."""
+    wave, _, _ = stage_run(name, code, amplitude, seeds, place, frequency=frequency, delay=delay)
+    found = residue.summary(wave, SETTLE + delay, FULL_SCALE, PERIOD)
+    reasons = residue.judge(found, levels=levels)
+    if reasons:
+        raise ReadingError(f"{name}: the run does not stand: " + "; ".join(reasons))
+    return found["peak_output_pct"]
+
+
 def deck(title, body, control):
     """A whole deck: corner header, circuits, bench models, bench lines and control block."""
     models = ngspice._flatten(ngspice.ROOT / "benches" / "bench_models.sp", set())
