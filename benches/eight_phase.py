@@ -12,15 +12,17 @@ from measure import bench, calibrate, ngspice, testbench  # noqa: E402
 
 PHASES = 8
 TONE_HZ = 10e6
-LEVELS = 3
+LEVELS = 2
 WORKERS = 4
 
 
 # At exactly fs/4 the four samples of a period repeat, so each run sees one
 # sampling phase. Delaying the tone by an eighth of a clock period at a time
 # steps that phase through the whole 90 degree symmetry period. Each run
-# samples only four input levels, so a run needs three flash levels, not
-# nine. The phases run four at a time, each ngspice on one thread.
+# samples four input levels at most, and two (+-0.71 of full scale) where
+# the samples sit 45 degrees off the tone's peaks, so a run needs two flash
+# levels, not nine. The phases run four at a time, each ngspice on one
+# thread.
 def eight_phase():
     code, trials, _, state = calibrate.calibrated()
     place = ngspice.folder()
