@@ -11,7 +11,7 @@ CROSSED := comparator ladder dac_element dac_delay clock lattice prefilter stabi
 CORNERS := typical,slow_hot,slow_cold,fast_hot,fast_cold
 MISMATCH ?= build/mismatch
 
-.PHONY: all typical blocks mismatch layout layout-plot test check method-check crossed clean
+.PHONY: all typical blocks mismatch layout layout-plot test check method-check oscillation-record crossed clean
 
 # stage at typical, results table
 all: typical
@@ -62,6 +62,13 @@ check: test layout
 method-check:
 	mkdir -p build
 	signoff sim $(CONFIG) method_check --corner typical,slow_hot,slow_cold,fast_hot,fast_cold -j 5 | tee build/method_check.log
+
+# settled calibration oscillation with the clock running against the
+# stopped clock of the ratio row, and the ratio row in one mismatch sample
+oscillation-record:
+	mkdir -p build
+	signoff sim $(CONFIG) oscillation_clocked --corner typical,slow_cold,fast_hot -j 3 --out build/oscillation_record | tee build/oscillation_record.log
+	signoff sim $(CONFIG) oscillation_ratio --corner typical --samples 1 --out build/oscillation_mismatch | tee -a build/oscillation_record.log
 
 # shortest testbench of each block at the crossed corners, once, recorded;
 # a testbench that fails there is recorded and the next set still runs

@@ -48,7 +48,7 @@ bswing  swing   0  v=abs(v(outp)-v(outn))
 .options method=trap klu=1
 
 .control
-save outp outn osc cal_in swing xbench.xdut.xp xbench.xdut.xn
+save outp outn osc cal_in swing xbench.xdut.xp xbench.xdut.xn xbench.xdut.ibn
 let worst = 0
 let count = 0
 
@@ -79,6 +79,10 @@ foreach code 0 31
   let settle = until - 200n
   meas tran xcm_idle avg xcm from=40n to=90n
   meas tran xcm_cal avg xcm from=$&settle to=$&until
+  let ibn = v(xbench.xdut.ibn)
+  meas tran ibn_idle avg ibn from=40n to=90n
+  meas tran ibn_high max ibn from=90n to=400n
+  meas tran ibn_low min ibn from=90n to=400n
   let startup = (t90 - tcal) * 1e9
   let xcm_shift = (xcm_cal - xcm_idle) * 1e3
   let period1 = (edge2 - edge1) * 1e9
@@ -86,6 +90,8 @@ foreach code 0 31
   echo "startup_code$code = $&startup"
   echo "osc_period_code$code = $&period1 $&period2"
   echo "x_common_mode_shift_mv_code$code = $&xcm_shift"
+  let ibn_step = max(abs(ibn_high - ibn_idle), abs(ibn_low - ibn_idle)) * 1e3
+  echo "ibn_step_mv_code$code = $&ibn_step"
   * osc steps in whole 25 ns clocks, so a period of two clocks can read a
   * little under 50 ns; 180 ns admits 7 MHz with a clock to spare
   if period1 > 40 & period1 < 180 & period2 > 40 & period2 < 180 & abs(period2 - period1) < 30

@@ -29,7 +29,12 @@ xpre    lp ln xp xn code0 code1 code2 code3 code4 vdd vss                prefilt
 xres    xp xn outp outn code0 code1 code2 code3 code4 cal_a cal_b vcm ibn pdi vdd vss  resonator
 
 * oscillation sign for the calibration
-xosc    outp outn vcm vcm clkf vdd vdd osc oscb vdd vss                  comparator
+* Clocked only while cal is high, so the residue outputs and vcm see no kick
+* in normal operation, and held at osc low whenever cal is, power-down
+* included.
+xoscg   clkf cal_a clkon vdd vss                                         nand2
+xoscc   clkon clko vdd vss                                               inverter
+xosc    outp outn vcm vcm clko vdd cal_a osc oscb vdd vss                comparator
 
 * wire loads
 xwxp    xp    vss  cparasitic  c=80f   $ summing node, nine branches meet, estimate

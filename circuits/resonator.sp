@@ -40,62 +40,84 @@ xr2n   vgn   outp  vss  rppd  w=2u  l=36.73u
 * ---------------------------------------------------------------------------
 * calibration transconductor
 * ---------------------------------------------------------------------------
-* The main pair feeds node A from the far output and the small pair takes
-* 7/85 of it back out of the virtual ground. That share cancels the lag of the
-* X node and the OTA, so the loop phase crosses zero on the peak of out over X
-* at every code, because both paths scale with the bank. The two pairs and
-* their tails are built from the same fingers and must keep the 85 to 7 ratio:
-* each 1% of the ratio moves the oscillation by about 0.15%. Note that this
-* holds for the small-signal crossing: the settled oscillation, limited by
-* the main pair, ran 1.5% lower at typical because of the pair's harmonics.
+* A preamplifier on the far output switches a PMOS pair into node A, so the
+* pair's current is a square wave and the settled amplitude is the pair's
+* tail current times the biquad's impedance level. That tail is a copy of vcm
+* across an rppd resistor, so the product is free of the resistor corner and
+* of temperature; the pair's switching voltage, divided by the preamplifier's
+* gain, no longer sets it.
 
 * enables
 xinva  cal_a  cal_ab  vdd  vss  inverter
 xinvb  cal_b  cal_bb  vdd  vss  inverter
 
-* bias line from ibn, tied to vdd when disabled
-xtgi   ibn    cal_a   rgi    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
-xtgip  ibn    cal_ab  rgi    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xhdi   rgi    cal_a   vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+* error amplifier bias
+* Its mirror gate stays on ibn and the switch sits in the drain, so closing
+* the calibration feedback puts no charge on the OTA's bias line.
+xmob   obs    ibn     vdd    vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=1    $ 2.5 uA, an eighth of the OTA's unit
+xsob   obs    cal_a   ob     vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+xmod   ob     ob      vss    vss  sg13_lv_nmos  w=1u    l=0.5u   ng=1
+xoffo  ob     cal_ab  vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 
-* tail bias
-xmbp   nb     rgi     vdd    vdd  sg13_lv_pmos  w=16u   l=0.5u   ng=8    $ 20 uA, the OTA's PMOS unit
-xmbn   nb     nb      vss    vss  sg13_lv_nmos  w=10u   l=0.5u   ng=10
+* error amplifier, holds the reference resistor at vcm
+xmet   et     ob      vss    vss  sg13_lv_nmos  w=4u    l=0.5u   ng=2    $ 10 uA, slow enough for the 2 pF pole
+xmea   ea     ref     et     vss  sg13_lv_nmos  w=4u    l=0.5u   ng=2
+xmeb   eo     vcm     et     vss  sg13_lv_nmos  w=4u    l=0.5u   ng=2
+xmla   ea     ea      vdd    vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=1
+xmlb   eo     ea      vdd    vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=1
+xcc    eo     vdd     cap_cmim  w=36.5u  l=36.5u                        $ 2 pF, dominant pole of the loop
+xhde   eo     cal_a   vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+
+* reference current
+xmref  ref    eo      vdd    vdd  sg13_lv_pmos  w=64u   l=1u     ng=16   $ 40 uA
+xrref  ref    vss     vss    rppd  w=1u  l=57.7u                         $ 15 kohm, 40 uA from vcm
+
+* tail and sink bias
+xmbp   nb     eo      vdd    vdd  sg13_lv_pmos  w=32u   l=1u     ng=8    $ 20 uA
+xmbn   nb     nb      vss    vss  sg13_lv_nmos  w=8u    l=2u     ng=8    $ 2.5 uA a finger, strong inversion for matching
 xoffa  nb     cal_ab  vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 xoffd  nb     pd      vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 
-* main pair into node A
-xmta   ta     nb      vss    vss  sg13_lv_nmos  w=85u   l=0.5u   ng=85   $ 170 uA
-xmap   ap     outn    ta     vss  sg13_lv_nmos  w=42.5u l=0.2u   ng=85
-xman   an     outp    ta     vss  sg13_lv_nmos  w=42.5u l=0.2u   ng=85
+* preamplifier
+* The tail has a wide, short diode of its own, so it stays out of triode
+* at slow_cold, where the pair's gates sit one NMOS threshold above it.
+xmbq   nbq    eo      vdd    vdd  sg13_lv_pmos  w=32u   l=1u     ng=8    $ 20 uA
+xmbd   nbq    nbq     vss    vss  sg13_lv_nmos  w=16u   l=0.5u   ng=8    $ 2.5 uA a finger
+xoffq  nbq    cal_ab  vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+xmpt   pt     nbq     vss    vss  sg13_lv_nmos  w=128u  l=0.5u   ng=64   $ 160 uA
+xmpp   pop    outp    pt     vss  sg13_lv_nmos  w=60u   l=0.13u  ng=30   $ wide for a low gate-source voltage at slow_cold
+xmpn   pon    outn    pt     vss  sg13_lv_nmos  w=60u   l=0.13u  ng=30
+xrlp   ptop   pop     vss    rppd  w=1u  l=19.2u                         $ 5 kohm
+xrln   ptop   pon     vss    rppd  w=1u  l=19.2u
 
-* small pair out of the virtual ground
-xmtg   tg     nb      vss    vss  sg13_lv_nmos  w=7u    l=0.5u   ng=7    $ 14 uA
-xmgp   vgp    outp    tg     vss  sg13_lv_nmos  w=3.5u  l=0.2u   ng=7
-xmgn   vgn    outn    tg     vss  sg13_lv_nmos  w=3.5u  l=0.2u   ng=7
+* Sinks on the loads set their common mode low enough for the pair's tail
+* to stay in saturation, with a smaller load, and so a faster one, than the
+* pair's current alone would need.
+xmsp   pop    nb      vss    vss  sg13_lv_nmos  w=32u   l=2u     ng=32   $ 80 uA
+xmsn   pon    nb      vss    vss  sg13_lv_nmos  w=32u   l=2u     ng=32
+
+* Off, the loads are open and the pair's gates held high, so the pair leaves
+* node A alone.
+xsp    ptop   cal_ab  vdd    vdd  sg13_lv_pmos  w=20u   l=0.13u  ng=10
+xoffp  pop    cal_a   vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xoffn  pon    cal_a   vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+
+* switched pair into node A
+xmta   ta     eo      vdd    vdd  sg13_lv_pmos  w=112u  l=1u     ng=28   $ 70 uA, sets the amplitude with the reference
+xmap   ap     pop     ta     vdd  sg13_lv_pmos  w=40u   l=0.13u  ng=20   $ switched fully by 0.8 V of preamplifier swing
+xman   an     pon     ta     vdd  sg13_lv_pmos  w=40u   l=0.13u  ng=20
 
 * DC return
-* A replica tail and pair device at the output common mode copy the real
-* tail current, drain voltage included, into the PMOS diode that sets every
-* return. Each drain then gets back the mean current that its pair takes, so
-* neither X nor the virtual ground moves in common mode. A copy of ibn instead
-* left up to 22 uA a side over at slow_cold, because the tail sits at a lower
-* drain voltage than its diode.
-xmtr   tr     nb      vss    vss  sg13_lv_nmos  w=10u   l=0.5u   ng=10   $ 20 uA
-xmrr   rga    vcm     tr     vss  sg13_lv_nmos  w=10u   l=0.2u   ng=20
-xmrd   rga    rga     vdd    vdd  sg13_lv_pmos  w=4u    l=0.5u   ng=2
-xhda   rga    cal_a   vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+* Each side of node A sinks the mean current that its half of the pair
+* sources, so neither A nor X moves in common mode.
+xsap   ap     nb      vss    vss  sg13_lv_nmos  w=14u   l=2u     ng=14   $ 35 uA
+xsan   an     nb      vss    vss  sg13_lv_nmos  w=10u   l=2u     ng=10   $ 25 uA
 
 * The n side of node A gets its last 10 uA on cal_b, a clock or two after the
 * rest: that step is the start kick.
-xtgb   rga    cal_b   rgb    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
-xtgbp  rga    cal_bb  rgb    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-xhdb   rgb    cal_b   vdd    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-
-xrap   ap     rga     vdd    vdd  sg13_lv_pmos  w=17u   l=0.5u   ng=8    $ 85 uA
-xran   an     rga     vdd    vdd  sg13_lv_pmos  w=15u   l=0.5u   ng=7    $ 75 uA
-xrak   an     rgb     vdd    vdd  sg13_lv_pmos  w=2u    l=0.5u   ng=1    $ 10 uA, kick
-xrgp   vgp    rga     vdd    vdd  sg13_lv_pmos  w=1.4u  l=0.5u   ng=1    $ 7 uA
-xrgn   vgn    rga     vdd    vdd  sg13_lv_pmos  w=1.4u  l=0.5u   ng=1
+xtgb   nb     cal_b   nbk    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+xtgbp  nb     cal_bb  nbk    vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xhdb   nbk    cal_bb  vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+xsak   an     nbk     vss    vss  sg13_lv_nmos  w=4u    l=2u     ng=4    $ 10 uA, kick
 
 .ends resonator
