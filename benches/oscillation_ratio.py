@@ -142,7 +142,7 @@ def oscillation(code, crossing, state, place, clocked=False, step=STEP):
 # Bench
 # ----------------------------------------------------------------------------
 
-def ratio(codes=CODES, clocked=False):
+def ratio(codes=CODES, clocked=False, step=STEP):
     """Rows' figures at each code; with clocked, a clocked run beside each stopped one as well."""
     place = ngspice.folder()
     vdd = ngspice.parameter("vdd", 1.2)
@@ -151,7 +151,7 @@ def ratio(codes=CODES, clocked=False):
     figures = {"frequency_ratio": [], "amplitude_mv": [], "loop_gain": []}
     for code in codes:
         peak, crossing, gain = small_signal(code, state, place, vdd)
-        stopped = oscillation(code, crossing, state, place)
+        stopped = oscillation(code, crossing, state, place, step=step)
         lines += [
             f"peak_mhz_code{code} = {peak / 1e6:.5f}",
             f"crossing_mhz_code{code} = {crossing / 1e6:.5f}",
@@ -162,7 +162,7 @@ def ratio(codes=CODES, clocked=False):
             f"loop_gain_code{code} = {gain:.3f}",
         ]
         if clocked:
-            running = oscillation(code, crossing, state, place, clocked=True)
+            running = oscillation(code, crossing, state, place, clocked=True, step=step)
             lines += [
                 f"clocked_mhz_code{code} = {running.frequency / 1e6:.5f}",
                 f"clocked_amplitude_mv_code{code} = {running.amplitude * 1e3:.2f}",
@@ -180,6 +180,7 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="settled calibration oscillation against the stage peak")
     parser.add_argument("--clocked", action="store_true", help="also run each code with the clock running throughout")
     parser.add_argument("--codes", default=",".join(map(str, CODES)))
+    parser.add_argument("--step", type=float, default=STEP, help="largest transient step, s")
     arguments = parser.parse_args()
     codes = tuple(int(code) for code in arguments.codes.split(","))
-    bench.main("oscillation_ratio", lambda: ratio(codes, arguments.clocked))
+    bench.main("oscillation_ratio", lambda: ratio(codes, arguments.clocked, arguments.step))

@@ -52,9 +52,11 @@ def probes(blocks):
 
 def powerdown(code=CODE):
     text, blocks = circuit()
+    # The operating point goes straight to source stepping: plain Newton from
+    # zero diverges on the logic, and gmin stepping takes minutes.
     body = "\n".join([
         testbench.stage(code, clock=True, pd="dc {vdd}"),
-        f".options {testbench.TRANSIENT}",
+        f".options {testbench.TRANSIENT} noopiter gminsteps=0",
     ])
     measured = probes(blocks)
     control = [

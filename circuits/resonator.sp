@@ -87,14 +87,14 @@ xoffq  nbq    cal_ab  vss    vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 xmpt   pt     nbq     vss    vss  sg13_lv_nmos  w=128u  l=0.5u   ng=64   $ 160 uA
 xmpp   pop    outp    pt     vss  sg13_lv_nmos  w=60u   l=0.13u  ng=30   $ wide for a low gate-source voltage at slow_cold
 xmpn   pon    outn    pt     vss  sg13_lv_nmos  w=60u   l=0.13u  ng=30
-xrlp   ptop   pop     vss    rppd  w=1u  l=19.2u                         $ 5 kohm
-xrln   ptop   pon     vss    rppd  w=1u  l=19.2u
+xrlp   ptop   pop     vss    rppd  w=1u  l=26.9u                         $ 7 kohm
+xrln   ptop   pon     vss    rppd  w=1u  l=26.9u
 
 * Sinks on the loads set their common mode low enough for the pair's tail
 * to stay in saturation, with a smaller load, and so a faster one, than the
 * pair's current alone would need.
-xmsp   pop    nb      vss    vss  sg13_lv_nmos  w=32u   l=2u     ng=32   $ 80 uA
-xmsn   pon    nb      vss    vss  sg13_lv_nmos  w=32u   l=2u     ng=32
+xmsp   pop    nb      vss    vss  sg13_lv_nmos  w=14u   l=2u     ng=14   $ 35 uA
+xmsn   pon    nb      vss    vss  sg13_lv_nmos  w=14u   l=2u     ng=14
 
 * Off, the loads are open and the pair's gates held high, so the pair leaves
 * node A alone.

@@ -509,3 +509,44 @@ latches with fewer transistors (section 1), without the testbench loads.
        transient, and the wake-up runs grew from 1.1 to 1.7 us.
      - Taken back out. A cheaper load with the same kickback, and a
        resonator that discharges in power-down, must come first.
+
+9. Calibration oscillator, second revision
+------------------------------------------
+
+Figures are from schematic runs of the oscillation_ratio testbench and of
+operating points with cal high, by hand, at code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The transconductor moved the stage's peak from 9.54 to 10.88 MHz
+       with cal low
+     - The pair's gates followed its preamplifier's loads up to vdd with
+       the tail off, so both devices conducted and tied ap to an.
+     - The loads are switched open and the gates held at the off level
+       while cal is low.
+   * - The NMOS tail mirror gave 2.7 to 3.3 times its diode's current over
+       the corners, and the amplitude followed it (127 to 153 mV)
+     - The tail's drain sat one pair gate-source voltage below the
+       preamplifier's output, the diode's one threshold above vss, and the
+       two moved apart at the slow and fast corners.
+     - A PMOS tail from the reference mirror, whose devices all sit well
+       in saturation, and NMOS returns in strong inversion with 2 um
+       channels.
+   * - The tail left saturation at slow_cold when the pair's gates were
+       level, and the settled ratio ran 0.47% above typical there
+     - The preamplifier's loads took their common mode from its own
+       current, which fell when its tail reached triode.
+     - Sinks on the loads set most of their common mode, so the pair's
+       gates sit low enough at every corner.
+   * - The settled ratio is 0.26% higher at fast_hot than at typical
+     - The pair's current is a square wave, and its third harmonic at the
+       output, 5.7% of the fundamental at typical and 5.0% at fast_hot,
+       pulls the oscillation below the small-signal crossing. The OTA's
+       bandwidth at three times the oscillation sets that harmonic.
+     - Open. A softer limiter lowers the pull and its spread, at the cost
+       of an amplitude that follows the pair's switching voltage again.
