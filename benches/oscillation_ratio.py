@@ -13,7 +13,7 @@ from measure import bench, calibrate, loop, ngspice, settled, spectrum, testbenc
 CODES = (0, 16, 31)
 
 # stage peak, coarse then fine, and the loop gain below it
-COARSE = calibrate.SWEEP
+COARSE = (5e6, 20e6, 76)
 FINE = (0.96, 1.04, 81)
 LOOP = (0.88, 1.0, 81)
 
@@ -41,8 +41,9 @@ def ac_control(code, vdd):
     """Stage response with cal low, then the opened loop with cal high.
 
     With cal low the opened copy is the stage itself, so the first two sweeps
-    are the stage response of the tune testbench (calibrate.response_deck),
-    the second one fine around its largest point.
+    are the stage response as the tune testbench takes it
+    (calibrate.response_deck), over a coarse sweep wide enough for code 0 at
+    fast_cold and then fine around its largest point.
     """
     start, stop, points = COARSE
     low, high, fine = FINE

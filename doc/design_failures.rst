@@ -546,7 +546,8 @@ operating points with cal high, by hand, at code 16.
    * - The settled ratio is 0.26% higher at fast_hot than at typical
      - The pair's current is a square wave, and its third harmonic at the
        output, 5.7% of the fundamental at typical and 5.0% at fast_hot,
-       pulls the oscillation below the small-signal crossing. The OTA's
-       bandwidth at three times the oscillation sets that harmonic.
+       pulls the oscillation below the small-signal crossing. The
+       harmonic is smaller at fast_hot, where the oscillation runs 20%
+       higher against the OTA's bandwidth.
      - Open. A softer limiter lowers the pull and its spread, at the cost
        of an amplitude that follows the pair's switching voltage again.
