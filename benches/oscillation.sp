@@ -52,9 +52,9 @@ save outp outn osc cal_in swing xbench.xdut.xp xbench.xdut.xn xbench.xdut.ibn
 let worst = 0
 let count = 0
 
-* Codes 0 and 31 bound the loop gain. Each run stops 450 ns after the output
-* first reaches 90 mV, which leaves room for three osc periods, or at 2.5 us
-* after cal when it never does.
+* Codes 0 and 31 bound the loop gain. Each run stops 650 ns after the output
+* first reaches 90 mV, which leaves room for three osc periods at code 31 at
+* slow_hot (5.9 MHz), or at 2.5 us after cal when it never does.
 foreach code 0 31
   if $code = 31
     alterparam low = 1
@@ -65,7 +65,7 @@ foreach code 0 31
   stop when v(swing) > 0.09
   tran 0.25n 2.59u 0 2.5n
   let reached = time[length(time) - 1]
-  let until = reached + 450n
+  let until = reached + 650n
   delete all
   stop when time > $&until
   resume
@@ -93,8 +93,8 @@ foreach code 0 31
   let ibn_step = max(abs(ibn_high - ibn_idle), abs(ibn_low - ibn_idle)) * 1e3
   echo "ibn_step_mv_code$code = $&ibn_step"
   * osc steps in whole 25 ns clocks, so a period of two clocks can read a
-  * little under 50 ns; 180 ns admits 7 MHz with a clock to spare
-  if period1 > 40 & period1 < 180 & period2 > 40 & period2 < 180 & abs(period2 - period1) < 30
+  * little under 50 ns; 210 ns admits 5.3 MHz with a clock to spare
+  if period1 > 40 & period1 < 210 & period2 > 40 & period2 < 210 & abs(period2 - period1) < 30
     if startup > worst
       let worst = startup
     end
