@@ -543,7 +543,15 @@ operating points with cal high, by hand, at code 16.
        current, which fell when its tail reached triode.
      - Sinks on the loads set most of their common mode, so the pair's
        gates sit low enough at every corner.
-   * - The settled ratio is 0.26% higher at fast_hot than at typical
+   * - The calibration start lifted ibn, the OTA's bias line, by about
+       50 mV
+     - The transconductor's bias line, held at vdd while cal was low, was
+       switched onto ibn.
+     - The transconductor takes its current from a reference of its own.
+       The one mirror on ibn keeps its gate there and is switched in its
+       drain: 3.7 to 4.4 mV at typical, slow_cold and fast_hot.
+   * - The settled ratio runs 0.23 to 0.31% above typical's at fast_hot, and
+       0.10 to 0.20% below it at fast_cold
      - The pair's current is a square wave, and its third harmonic at the
        output, 5.7% of the fundamental at typical and 5.0% at fast_hot,
        pulls the oscillation below the small-signal crossing. The
