@@ -172,8 +172,10 @@ if cmfb_mdc_margin_v < worst_margin_v
 end
 
 * calibration on, both switches closed
+echo "worst_margin_v = $&worst_margin_v"
 alter vcal dc=$&supply
 op
+let worst_cal_margin_v = 1
 let ota_mt1_margin_v_cal = @n.xres.xcore.xota.xmt1.nsg13_lv_nmos[vds] - @n.xres.xcore.xota.xmt1.nsg13_lv_nmos[vdss]
 let ota_m1p_margin_v_cal = @n.xres.xcore.xota.xm1p.nsg13_lv_nmos[vds] - @n.xres.xcore.xota.xm1p.nsg13_lv_nmos[vdss]
 let ota_m1n_margin_v_cal = @n.xres.xcore.xota.xm1n.nsg13_lv_nmos[vds] - @n.xres.xcore.xota.xm1n.nsg13_lv_nmos[vdss]
@@ -220,74 +222,74 @@ echo "cmfb_mds_margin_v_cal = $&cmfb_mds_margin_v_cal"
 echo "cmfb_mdr_margin_v_cal = $&cmfb_mdr_margin_v_cal"
 echo "cmfb_mo_margin_v_cal = $&cmfb_mo_margin_v_cal"
 echo "cmfb_mdc_margin_v_cal = $&cmfb_mdc_margin_v_cal"
-if ota_mt1_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_mt1_margin_v_cal
+if ota_mt1_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_mt1_margin_v_cal
 end
-if ota_m1p_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_m1p_margin_v_cal
+if ota_m1p_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_m1p_margin_v_cal
 end
-if ota_m1n_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_m1n_margin_v_cal
+if ota_m1n_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_m1n_margin_v_cal
 end
-if ota_ml1p_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_ml1p_margin_v_cal
+if ota_ml1p_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_ml1p_margin_v_cal
 end
-if ota_ml1n_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_ml1n_margin_v_cal
+if ota_ml1n_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_ml1n_margin_v_cal
 end
-if ota_mt2_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_mt2_margin_v_cal
+if ota_mt2_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_mt2_margin_v_cal
 end
-if ota_m2p_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_m2p_margin_v_cal
+if ota_m2p_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_m2p_margin_v_cal
 end
-if ota_m2n_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_m2n_margin_v_cal
+if ota_m2n_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_m2n_margin_v_cal
 end
-if ota_ml2p_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_ml2p_margin_v_cal
+if ota_ml2p_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_ml2p_margin_v_cal
 end
-if ota_ml2n_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_ml2n_margin_v_cal
+if ota_ml2n_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_ml2n_margin_v_cal
 end
-if ota_mcp_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_mcp_margin_v_cal
+if ota_mcp_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_mcp_margin_v_cal
 end
-if ota_mcn_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_mcn_margin_v_cal
+if ota_mcn_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_mcn_margin_v_cal
 end
-if ota_m3p_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_m3p_margin_v_cal
+if ota_m3p_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_m3p_margin_v_cal
 end
-if ota_m3n_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_m3n_margin_v_cal
+if ota_m3n_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_m3n_margin_v_cal
 end
-if ota_mfp_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_mfp_margin_v_cal
+if ota_mfp_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_mfp_margin_v_cal
 end
-if ota_mfn_margin_v_cal < worst_margin_v
-  let worst_margin_v = ota_mfn_margin_v_cal
+if ota_mfn_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = ota_mfn_margin_v_cal
 end
-if cmfb_mt_margin_v_cal < worst_margin_v
-  let worst_margin_v = cmfb_mt_margin_v_cal
+if cmfb_mt_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = cmfb_mt_margin_v_cal
 end
-if cmfb_ms_margin_v_cal < worst_margin_v
-  let worst_margin_v = cmfb_ms_margin_v_cal
+if cmfb_ms_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = cmfb_ms_margin_v_cal
 end
-if cmfb_mr_margin_v_cal < worst_margin_v
-  let worst_margin_v = cmfb_mr_margin_v_cal
+if cmfb_mr_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = cmfb_mr_margin_v_cal
 end
-if cmfb_mds_margin_v_cal < worst_margin_v
-  let worst_margin_v = cmfb_mds_margin_v_cal
+if cmfb_mds_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = cmfb_mds_margin_v_cal
 end
-if cmfb_mdr_margin_v_cal < worst_margin_v
-  let worst_margin_v = cmfb_mdr_margin_v_cal
+if cmfb_mdr_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = cmfb_mdr_margin_v_cal
 end
-if cmfb_mo_margin_v_cal < worst_margin_v
-  let worst_margin_v = cmfb_mo_margin_v_cal
+if cmfb_mo_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = cmfb_mo_margin_v_cal
 end
-if cmfb_mdc_margin_v_cal < worst_margin_v
-  let worst_margin_v = cmfb_mdc_margin_v_cal
+if cmfb_mdc_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = cmfb_mdc_margin_v_cal
 end
 let gm_mref_margin_v_cal = @n.xres.xmref.nsg13_lv_pmos[vds] - @n.xres.xmref.nsg13_lv_pmos[vdss]
 let gm_met_margin_v_cal = @n.xres.xmet.nsg13_lv_nmos[vds] - @n.xres.xmet.nsg13_lv_nmos[vdss]
@@ -319,51 +321,51 @@ echo "gm_man_margin_v_cal = $&gm_man_margin_v_cal"
 echo "gm_sap_margin_v_cal = $&gm_sap_margin_v_cal"
 echo "gm_san_margin_v_cal = $&gm_san_margin_v_cal"
 echo "gm_sak_margin_v_cal = $&gm_sak_margin_v_cal"
-if gm_mref_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_mref_margin_v_cal
+if gm_mref_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_mref_margin_v_cal
 end
-if gm_met_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_met_margin_v_cal
+if gm_met_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_met_margin_v_cal
 end
-if gm_mea_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_mea_margin_v_cal
+if gm_mea_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_mea_margin_v_cal
 end
-if gm_meb_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_meb_margin_v_cal
+if gm_meb_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_meb_margin_v_cal
 end
-if gm_mpt_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_mpt_margin_v_cal
+if gm_mpt_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_mpt_margin_v_cal
 end
-if gm_mpp_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_mpp_margin_v_cal
+if gm_mpp_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_mpp_margin_v_cal
 end
-if gm_mpn_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_mpn_margin_v_cal
+if gm_mpn_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_mpn_margin_v_cal
 end
-if gm_msp_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_msp_margin_v_cal
+if gm_msp_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_msp_margin_v_cal
 end
-if gm_msn_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_msn_margin_v_cal
+if gm_msn_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_msn_margin_v_cal
 end
-if gm_mta_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_mta_margin_v_cal
+if gm_mta_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_mta_margin_v_cal
 end
-if gm_map_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_map_margin_v_cal
+if gm_map_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_map_margin_v_cal
 end
-if gm_man_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_man_margin_v_cal
+if gm_man_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_man_margin_v_cal
 end
-if gm_sap_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_sap_margin_v_cal
+if gm_sap_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_sap_margin_v_cal
 end
-if gm_san_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_san_margin_v_cal
+if gm_san_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_san_margin_v_cal
 end
-if gm_sak_margin_v_cal < worst_margin_v
-  let worst_margin_v = gm_sak_margin_v_cal
+if gm_sak_margin_v_cal < worst_cal_margin_v
+  let worst_cal_margin_v = gm_sak_margin_v_cal
 end
-echo "worst_margin_v = $&worst_margin_v"
+echo "worst_cal_margin_v = $&worst_cal_margin_v"
 .endc
 .end

@@ -52,12 +52,10 @@ def probes(blocks):
 
 def powerdown(code=CODE):
     text, blocks = circuit()
-    # The operating point goes straight to source stepping: plain Newton from
-    # zero diverges on the logic, and gmin stepping takes minutes.
-    body = "\n".join([
-        testbench.stage(code, clock=True, pd="dc {vdd}"),
-        f".options {testbench.TRANSIENT} noopiter gminsteps=0",
-    ])
+    # The header's options alone, as the deck had them. Source stepping fails
+    # here on the bias source's mirror, whose output the open pin leaves
+    # floating.
+    body = testbench.stage(code, clock=True, pd="dc {vdd}")
     measured = probes(blocks)
     control = [
         "save vdd#branch vref#branch vibias#branch " + " ".join(f"{vector}#branch" for _, vector in measured),
