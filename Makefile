@@ -68,7 +68,7 @@ method-check:
 oscillation-record:
 	mkdir -p build
 	signoff sim $(CONFIG) oscillation_clocked --corner typical,slow_cold,fast_hot -j 3 --out build/oscillation_record | tee build/oscillation_record.log
-	signoff sim $(CONFIG) oscillation_ratio --corner typical --samples 1 --out build/oscillation_mismatch | tee -a build/oscillation_record.log
+	signoff sim $(CONFIG) oscillation_ratio --corner typical --samples 2 --out build/oscillation_mismatch | tee -a build/oscillation_record.log
 
 # shortest testbench of each block at the crossed corners, once, recorded;
 # a testbench that fails there is recorded and the next set still runs
