@@ -12,7 +12,7 @@ CORNERS := typical,slow_hot,slow_cold,fast_hot,fast_cold
 comma   := ,
 MISMATCH ?= build/mismatch
 
-.PHONY: all typical blocks mismatch logic flow model-typical layout extract layout-plot plots records test check method-check eight-phase band-edges crossed clean
+.PHONY: all typical blocks mismatch logic flow model-typical layout extract layout-plot plots records test check method-check eight-phase band-edges oscillation-record crossed clean
 
 # stage at typical, results table
 all: typical
@@ -96,6 +96,13 @@ eight-phase: extract
 band-edges: extract
 	mkdir -p build
 	signoff sim $(CONFIG) band_edges --corner typical --out build/band_edges | tee build/band_edges.log
+
+# settled calibration oscillation with the clock running against the
+# stopped clock of the ratio row, and the ratio row in one mismatch sample
+oscillation-record: extract
+	mkdir -p build
+	signoff sim $(CONFIG) oscillation_clocked --corner typical,slow_cold,fast_hot -j 3 --out build/oscillation_record | tee build/oscillation_record.log
+	signoff sim $(CONFIG) oscillation_ratio --corner typical --samples 2 --out build/oscillation_mismatch | tee -a build/oscillation_record.log
 
 # shortest testbench of each block at the crossed corners, once, recorded;
 # a testbench that fails there is recorded and the next set still runs

@@ -578,3 +578,53 @@ This failure was met in the logic's own testbench, not in the logic.
        which already sits at 0.81 or 1.22 of nominal, so the bank ran out.
      - The spread is taken about the nominal product, with the corner's
        own product read from R2 and the C2 bank.
+
+11. Calibration oscillator, second revision
+-------------------------------------------
+
+Figures are from schematic runs of the oscillation_ratio testbench and of
+operating points with cal high, by hand, at code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The transconductor moved the stage's peak from 9.54 to 10.88 MHz
+       with cal low
+     - The pair's gates followed its preamplifier's loads up to vdd with
+       the tail off, so both devices conducted and tied ap to an.
+     - The loads are switched open and the gates held at the off level
+       while cal is low.
+   * - The NMOS tail mirror gave 2.7 to 3.3 times its diode's current over
+       the corners, and the amplitude followed it (127 to 153 mV)
+     - The tail's drain sat one pair gate-source voltage below the
+       preamplifier's output, the diode's one threshold above vss, and the
+       two moved apart at the slow and fast corners.
+     - A PMOS tail from the reference mirror, whose devices all sit well
+       in saturation, and NMOS returns in strong inversion with 2 um
+       channels.
+   * - The tail left saturation at slow_cold when the pair's gates were
+       level, and the settled ratio ran 0.47% above typical there
+     - The preamplifier's loads took their common mode from its own
+       current, which fell when its tail reached triode.
+     - Sinks on the loads set most of their common mode, so the pair's
+       gates sit low enough at every corner.
+   * - The calibration start lifted ibn, the OTA's bias line, by about
+       50 mV
+     - The transconductor's bias line, held at vdd while cal was low, was
+       switched onto ibn.
+     - The transconductor takes its current from a reference of its own.
+       The one mirror on ibn keeps its gate there and is switched in its
+       drain: 3.7 to 4.4 mV at typical, slow_cold and fast_hot.
+   * - The settled ratio runs 0.23 to 0.31% above typical's at fast_hot, and
+       0.10 to 0.20% below it at fast_cold
+     - The pair's current is a square wave, and its third harmonic at the
+       output, 5.7% of the fundamental at typical and 5.0% at fast_hot,
+       pulls the oscillation below the small-signal crossing. The
+       harmonic is smaller at fast_hot, where the oscillation runs 20%
+       higher against the OTA's bandwidth.
+     - Open. A softer limiter lowers the pull and its spread, at the cost
+       of an amplitude that follows the pair's switching voltage again.
