@@ -331,7 +331,7 @@ def test_monte_carlo_without_spread_is_the_nominal_peak():
 
 def test_spectrum_holds_the_tone_bin():
     model = residue.Stage(64, 14, aperture=0.24e-9, delay=0.43e-9)
-    frequency, amplitude = record.spectrum(model, 15, 0.1, 0.0)
+    frequency, amplitude = record.spectrum(model, 15, 0.4, 0.0)
     assert frequency[numpy.argmax(amplitude)] == pytest.approx(15 * 40e6 / 64)
     assert frequency[-1] <= 20e6
 

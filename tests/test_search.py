@@ -8,8 +8,8 @@ from model import calibration, oscillation
 
 
 def bank(rc, step=0.0208, centre_code=14):
-    """Oscillation of a bank whose capacitance grows by one step a code, scaled by rc."""
-    return lambda code: oscillation.RATIO * 10e6 * (1 + step * centre_code) / ((1 + step * code) * rc)
+    """Oscillation of a bank whose capacitance grows by one step a code, scaled by rc, at a ratio of 0.957."""
+    return lambda code: 0.957 * 10e6 * (1 + step * centre_code) / ((1 + step * code) * rc)
 
 
 def test_counts():
