@@ -75,8 +75,21 @@ def bank(rc_scale):
 
 
 def rc_for_count(code, cycles):
-    """RC scale at which the model's oscillation at code spans cycles clocks over 64 periods."""
-    return cycles / counts(bank(1.0))[code]
+    """RC scale at which the model's oscillation at code spans cycles clocks over 64 periods.
+
+    The model's frequency is not exactly inverse to the RC scale, because
+    the transistors' own capacitances do not scale, so the scale is found by
+    bisection from its first-order value.
+    """
+    def count_at(rc_scale):
+        return stimulus.PERIODS * 1e9 / (CLOCK_NS * model.frequency_hz(code, rc_scale))
+
+    guess = cycles / count_at(1.0)
+    low, high = guess * 0.95, guess * 1.05
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if count_at(middle) < cycles else (low, middle)
+    return 0.5 * (low + high)
 
 
 def physical(frequency_of, **options):
