@@ -8,10 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import bench, ngspice, supplies, testbench  # noqa: E402
-
-# bank code that the search selects at fast_hot
-CODE = 28
+from measure import bench, calibrate, ngspice, probe, supplies, testbench  # noqa: E402
 
 # averages over eight clock cycles after settling
 STOP = 400e-9
@@ -27,18 +24,25 @@ INNER = (
 REFERENCE = ("xflash", "xdac")
 
 
+def inner(text):
+    """The inner blocks that the circuit holds as instances: the extracted core is flat, so its drivers are not."""
+    return [(name, instance) for name, instance in INNER
+            if any(line.split()[0].lower() == instance for line in probe.subcircuit(text, name)[1:-1] if line.split())]
+
+
 def circuit():
     """The stage with every top-level block, and the inner ones, on ammeters of their own."""
     text = ngspice.circuit()
     blocks = supplies.instances(text, "hatvane")
+    inside = inner(text)
     text = supplies.split(text, "hatvane", blocks)
     text = supplies.split(text, "hatvane", REFERENCE, "vref")
-    for name, instance in INNER:
+    for name, instance in inside:
         text = supplies.split(text, name, [instance])
-    return text, blocks
+    return text, blocks, inside
 
 
-def probes(blocks):
+def probes(blocks, inside):
     """(figure name, current vector) of every ammeter, outermost first."""
     top = "xbench.xdut"
     found = [(f"vdd_{block[1:]}", f"v.{top}.{supplies.ammeter(block, 'vdd')}") for block in blocks]
@@ -46,17 +50,19 @@ def probes(blocks):
     paths = {"resonator": f"{top}.xres", "resonator_core": f"{top}.xres.xcore",
              "prefilter": f"{top}.xpre", "lattice": f"{top}.xlat"}
     found += [(f"vdd_{name}_{instance[1:]}", f"v.{paths[name]}.{supplies.ammeter(instance, 'vdd')}")
-              for name, instance in INNER]
+              for name, instance in inside]
     return found
 
 
-def powerdown(code=CODE):
-    text, blocks = circuit()
+def powerdown(code=None):
+    if code is None:
+        code = calibrate.model_search()[0]
+    text, blocks, inside = circuit()
     # The header's options alone, as the deck had them. Source stepping fails
     # here on the bias source's mirror, whose output the open pin leaves
     # floating.
     body = testbench.stage(code, clock=True, pd="dc {vdd}")
-    measured = probes(blocks)
+    measured = probes(blocks, inside)
     control = [
         "save vdd#branch vref#branch vibias#branch " + " ".join(f"{vector}#branch" for _, vector in measured),
         testbench.transient(STOP),
@@ -91,17 +97,20 @@ def powerdown(code=CODE):
     missing = [name for name in names if name not in values]
     if missing:
         raise ngspice.SimulationError(f"powerdown: no {', '.join(missing)} printed")
-    lines = [f"* stage in power-down at code {code}, clock running, schematic"]
+    lines = [f"searched_code = {code}", f"* stage in power-down at code {code}, clock running"]
     lines += [f"{name} = {values[name][-1]:.4f}" for name in names]
     core = values["vdd_resonator_core_ua"][-1]
     lines.append(f"vdd_transconductor_ua = {values['vdd_res_ua'][-1] - core:.4f}")
-    drivers = sum(values[f"vdd_{name}_drv_ua"][-1] for name in ("resonator_core", "prefilter", "lattice"))
+    held = [name for name, instance in inside if instance == "xdrv"]
+    drivers = sum(values[f"vdd_{name}_drv_ua"][-1] for name in held)
+    if "resonator_core" not in held:
+        lines.append("* the extracted core is flat: its bank drivers count in vdd_resonator_core_ua, not here")
     lines.append(f"vdd_bank_drivers_ua = {drivers:.4f}")
     return lines
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="power-down current of the stage and of each block")
-    parser.add_argument("--code", type=int, default=CODE, help="bank code held through power-down")
+    parser.add_argument("--code", type=int, help="bank code held through power-down (default: the model's search)")
     arguments = parser.parse_args()
     bench.main("powerdown", lambda: powerdown(arguments.code))

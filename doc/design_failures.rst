@@ -628,3 +628,65 @@ operating points with cal high, by hand, at code 16.
        higher against the OTA's bandwidth.
      - Open. A softer limiter lowers the pull and its spread, at the cost
        of an amplitude that follows the pair's switching voltage again.
+
+12. Figures of earlier revisions
+--------------------------------
+
+These figures were current before the extracted core entered the stage
+testbenches and the calibration oscillator was rebuilt. They come from the
+whole check of that revision (schematic core with estimated wire loads, the
+interim search on AC runs of the stage) unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Typical
+     - Worst over the corners
+   * - Resonator peak against 10 MHz at the searched code
+     - -1.52% (code 14)
+     - -1.53% at slow_cold
+   * - Stage gain at 10 MHz
+     - 1.976
+     - 1.947 to 2.019
+   * - Peak stage output, 0 dBFS
+     - 33.1%
+     - 37.4% at fast_hot, 44.8% in mismatch sample 9
+   * - Input-referred noise
+     - 63.6 uVrms
+     - 76.6 uVrms at slow_hot
+   * - Wake-up from a full-scale entry
+     - 331.5 ns
+     - 391.3 ns at slow_hot
+   * - Power-down current at fast_hot
+     -
+     - 8.50 uA
+   * - Differential and common-mode margins
+     - 61.5 and 92.3 deg
+     - 52.5 and 81.9 deg at fast_cold
+
+The lattice was re-centred in that revision on the comparator's aperture,
+and the peak output at typical rose from 28.2% to 33.1%, because the stage
+testbench's tone lies 167 kHz above 10 MHz, where the re-centred lattice's
+phase error is 0.82 degrees higher. A least-squares fit of the output's
+fundamental against the input's gave a path phase mismatch of -0.07
+degrees before the change and +1.20 degrees after it at the tone, or -0.89
+and +0.38 degrees carried to 10 MHz (typical, schematic, from the stage
+testbench's waveforms).
+
+The trapezoidal rule with KLU at a 2.5 ns step took 0.61 to 0.72 of gear's
+CPU time and agreed within 0.32 points of full scale at typical, slow_hot
+and fast_hot, but moved the peak residue by +6.50 points at slow_cold and
++30.09 at fast_cold, where one comparator decided 2 mV above its threshold
+differently (make method-check, schematic). The stage stays on gear with
+KLU, which the method check held to 0 differing decisions at every corner.
+
+Before the flash and DAC latches reset to mid-scale in power-down, the DAC
+kept its end code and the wake-up took 535.25, 528.50 and 523.50 ns at
+typical (`signoff sim signoff/hatvane.toml wakeup --corner typical`,
+schematic, code 14).
+
+The crossed corners (make crossed) on the schematic core gave every row
+met, with a differential margin of 47.9 degrees at slow_cold at 1.26 V and
+a ladder tap error of 2.13 mV at fast MOS with slow passives at 85 C.
