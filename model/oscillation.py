@@ -21,7 +21,7 @@ BITS = 5
 TOP_CODE = 2**BITS - 1
 
 # settled oscillation over the stage's peak, code 16, typical
-RATIO = 0.93830
+RATIO = 0.93525
 
 
 def peak_hz(code, rc_scale=1.0, parameters=None):

@@ -4,8 +4,8 @@
 `timescale 1ns / 1ps
 
 module calibration #(
-    // model.oscillation.target_count() at R = 0.93830, typical corner
-    parameter int unsigned TARGET = 275
+    // model.oscillation.target_count() at R = 0.93525, typical corner
+    parameter int unsigned TARGET = 276
 ) (
     input  logic       clk,
     input  logic       rst_n,
