@@ -10,7 +10,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 os.environ.setdefault("SIGNOFF_NETLIST", str(ROOT / "build" / "merged" / "resonator_core.spice"))
 os.environ.setdefault("SIGNOFF_DIR", str(ROOT / "build" / "plots"))
 
@@ -20,7 +20,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
 import numpy  # noqa: E402
 
-from measure import calibrate, ngspice, spectrum  # noqa: E402
+from measure import calibrate, ngspice, search, spectrum  # noqa: E402
 
 DOC = ROOT / "doc"
 CODES = (0, 16, 31)
@@ -89,12 +89,49 @@ def wakeup_wave(place):
     save(fig, "wakeup.png")
 
 
+# ---------------------------------------------------------------------------
+# Model: peak residue over the band, and the calibration's search
+# ---------------------------------------------------------------------------
+def residue_band():
+    from model import oscillation, record, residue
+
+    code = search.search(oscillation.frequency_hz)[0]
+    clocks = 400
+    model = residue.Stage(clocks, code)
+    cycles = [bins for bins in range(1, clocks // 2) if 7.5e6 <= bins * residue.CLOCK_HZ / clocks <= 12.5e6]
+    peaks = [100 * model.peak(bins, residue.FULL_SCALE_V, record.quarter_phases()) for bins in cycles]
+    fig, axes = figure(f"Peak residue at 0 dBFS, typical, code {code} (model)", "input frequency (MHz)",
+                       "peak output (% of full scale)")
+    axes.plot([bins * residue.CLOCK_HZ / clocks / 1e6 for bins in cycles], peaks)
+    axes.axhline(80, color="grey", linewidth=0.8)
+    save(fig, "residue_band.png")
+
+
+def calibration_search():
+    from model import calibration, oscillation
+
+    target = oscillation.target_count()
+    fig, axes = figure("Calibration search over the RC spread (model, typical)", "trial", "count over 64 periods")
+    for rc_scale in (0.85, 1.0, 1.15):
+        landing = calibration.search(lambda code: oscillation.frequency_hz(code, rc_scale), target)
+        axes.plot(range(1, len(landing.trials) + 1), [cycles for _, _, cycles, _ in landing.trials], marker="o",
+                  label=f"RC x {rc_scale:.2f}: code {landing.code}, {landing.time_s * 1e6:.1f} us")
+    axes.axhline(target, color="grey", linewidth=0.8)
+    axes.set_xticks(range(1, 6))
+    axes.legend(fontsize=8)
+    save(fig, "calibration_search.png")
+
+
 if __name__ == "__main__":
     folder = ngspice.folder()
-    chosen = set(sys.argv[1:]) or {"response", "noise", "wakeup"}
+    chosen = set(sys.argv[1:]) or {"response", "noise", "wakeup", "residue", "calibration"}
     if "response" in chosen:
         stage_response(folder)
     if "noise" in chosen:
         noise_density(folder)
     if "wakeup" in chosen:
         wakeup_wave(folder)
+    if "residue" in chosen:
+        residue_band()
+    if "calibration" in chosen:
+        calibration_search()
