@@ -406,8 +406,10 @@ is named, on the extracted core.
    * - 42
      - The osc comparator was clocked in normal operation.
      - medium
-     - Its clock is gated by cal, and it resets in power-down.
-     - logic testbench's pd cases; next_stage_load testbench.
+     - Its clock is clkf gated by cal_a, and its output is held low
+       whenever cal_a is low, power-down included.
+     - The stage and wake-up testbenches run with it idle. No testbench
+       yet measures the kick it no longer makes.
    * - 43
      - The band edges carry twice the residue.
      - medium
