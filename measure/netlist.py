@@ -6,6 +6,7 @@
 import dataclasses
 import re
 
+from . import probe
 from .ngspice import SimulationError
 
 # words that start a parameter list
@@ -36,15 +37,7 @@ def number(text):
 
 def body(text, name):
     """Lines of subcircuit NAME without its .subckt and .ends lines, continuations joined."""
-    lines = text.replace("\n+", " ").splitlines()
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\s*\.subckt\s+{re.escape(name)}\s", line, re.I)), None)
-    if start is None:
-        raise SimulationError(f"the netlist has no subcircuit {name}")
-    for end in range(start + 1, len(lines)):
-        if re.match(r"\s*\.ends\b", lines[end], re.I):
-            return lines[start + 1:end]
-    raise SimulationError(f"subcircuit {name} has no .ends")
+    return probe.subcircuit(text, name)[1:-1]
 
 
 def devices(text, name):
