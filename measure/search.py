@@ -17,6 +17,7 @@ from model import calibration, oscillation
 CLOCK_HZ = oscillation.CLOCK_HZ
 PERIODS = oscillation.PERIODS
 CENTRE_HZ = oscillation.CENTRE_HZ
+BITS = oscillation.BITS
 TOP_CODE = oscillation.TOP_CODE
 
 
@@ -45,8 +46,15 @@ def search(frequency_of, target_count=None):
     reached the target there.
     """
     target_count = target() if target_count is None else target_count
-    landing = calibration.search(frequency_of, target_count)
-    code, trials = landing.code, landing.trials
+    code, trials = 0, []
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        frequency = frequency_of(trial)
+        cycles = count(frequency)
+        kept = cycles <= target_count
+        trials.append((trial, frequency, cycles, kept))
+        if kept:
+            code = trial
 
     if code == TOP_CODE:
         # The step from code 30 to 31 tells whether one more step would still be fast enough.
