@@ -14,8 +14,8 @@ xcore  vgp vgn ap an outp outn code0 code1 code2 code3 code4 vcm ibn pd vdd vss 
 * have to settle out. Each differential pair of core nodes is shorted while
 * pd is high.
 xpdb   pd     pdb   vdd  vss  inverter
-xsho_n outp   pd    outn  vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ 2 kohm pair, ns against the pF banks
-xsho_p outp   pdb   outn  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
+xsho_n outp   pd    outn  vss  sg13_lv_nmos  w=4u  l=0.13u  ng=2   $ 500 ohm pair: the tone leaking to the outputs stays under 10% of its settled level at slow_cold
+xsho_p outp   pdb   outn  vdd  sg13_lv_pmos  w=8u  l=0.13u  ng=4
 xsha_n ap     pd    an    vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1
 xsha_p ap     pdb   an    vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
 xshv_n vgp    pd    vgn   vss  sg13_lv_nmos  w=1u  l=0.13u  ng=1

@@ -82,9 +82,10 @@ def wakeup_wave(place):
     cycles = wakeup_bench.schedule()
     wave, _ = wakeup_bench.run(code, state, cycles, wakeup_bench.TONE_PEAK / ratio,
                                wakeup_bench.testbench.FULL_SCALE / ratio, place)
+    time, vout, _, pd = wave[:4]
     fig, axes = figure("Wake-up from a full-scale entry, typical", "time (us)", "v(out) differential (mV)")
-    axes.plot(wave["time"] * 1e6, wave["vout"] * 1e3, linewidth=0.7, label="output")
-    axes.plot(wave["time"] * 1e6, wave["pd"] / wave["pd"].max() * 50, linewidth=0.7, label="pd (scaled)")
+    axes.plot(time * 1e6, vout * 1e3, linewidth=0.7, label="output")
+    axes.plot(time * 1e6, pd / pd.max() * 50, linewidth=0.7, label="pd (scaled)")
     axes.legend()
     save(fig, "wakeup.png")
 

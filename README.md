@@ -24,77 +24,90 @@ calibration holds every RC product of the signal path.
 ## 1. Results
 
 Every figure below comes from one whole check, `.ci/run` on a clean clone
-of this revision (`make check`: `signoff run signoff/hatvane.toml` on the schematic at
-every corner and over ten fixed-seed mismatch samples of the stage, then
+of this revision (`make check`: `signoff run signoff/hatvane.toml` at every
+corner and over ten fixed-seed mismatch samples of the stage, then
 `signoff run signoff/resonator.toml` on the drawn core), unless its line
-names another run. The stage testbenches simulate the schematic with
-estimated wire loads; only the core's loop testbench (core_stability)
-simulates the extracted layout, so no row of hatvane.toml is an extracted
-figure yet (signoff/pending: extracted_core_in_stage). Rows not met, and
-parts not yet built, stand in signoff/pending. That run ended SIGNOFF OPEN
-for the stage (every transistor row met; the eight rows of the model and
-the calibration logic open) and SIGNOFF PASS for the core.
+names another run. Every stage testbench simulates the extracted resonator
+core (capacitance only) with the other blocks as schematics, marked
+"extracted core" below; "model" marks a figure of the Python model, and
+"layout" the drawn core alone. Rows not met, and parts not yet built, stand
+in signoff/pending. The datasheet (doc/datasheet.rst) gives the pins, the
+calibration sequence and the curves.
 
-| figure | limit | typical, schematic | worst over the corners, schematic | testbench |
-|---|---|---|---|---|
-| resonator peak against 10 MHz at the searched code | +-2% | -1.52% (code 14, 9.848 MHz) | -1.53% at slow_cold | tune |
-| stage gain at 10 MHz | 1.9 to 2.1 at typical, 1.8 to 2.2 over corners | 1.976 | 1.947 (slow_cold) to 2.019 (fast_hot) | gain |
-| peak stage output, 0 dBFS tone, share of full scale | 80% | 33.1% | 37.4% at fast_hot | stage |
-| the same over ten mismatch samples at typical | 80% | | 44.8% (sample 9) | stage |
-| power from vdd, vref and ibias (typical row) | 6 mW | 4.29 mW | | stage |
-| input-referred noise, 7.5 to 12.5 MHz (.noise estimate) | 100 uVrms (stretch 70) | 63.6 uVrms | 76.6 uVrms at slow_hot | noise |
-| wake-up to 1% settled from a full-scale entry, worst of three releases | 500 ns | 331.5 ns | 391.3 ns at slow_hot | wakeup |
-| power-down current (the row is at fast_hot) | 10 uA | | 8.50 uA | powerdown |
-| differential loop phase margin, worse of codes 0 and 31 | 45 deg | 61.5 deg | 52.5 deg at fast_cold | stability |
-| common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 92.3 deg | 81.9 deg at fast_cold | stability |
-| calibration oscillator start-up, worst of codes 0 and 31 | 2000 ns | 188 ns (code 31) | 287 ns at slow_hot | oscillation |
-| calibration loop zero-phase crossing over the peak of out over X, codes 0, 16, 31 | 0.995 to 1.005 | 1.0002 to 1.0003 | 0.9990 (fast_hot) to 1.0012 (fast_cold) | oscillation_ratio |
-| calibration loop gain at that crossing | at least 1.5 | 2.24 to 2.32 | 2.11 at slow_hot | oscillation_ratio |
-| core's differential loop margin, extracted layout | 45 deg | 59.3 deg | 50.4 deg at fast_cold | core_loop (resonator.toml) |
+| figure | limit | typical | worst over the corners | source | testbench |
+|---|---|---|---|---|---|
+| resonator peak against 10 MHz at the model's code | +-2% | -0.24% (code 13) | -1.05% at fast_cold, +0.63% at slow_cold | extracted core | tune |
+| stage gain at 10 MHz | 1.9 to 2.1 at typical, 1.8 to 2.2 over corners | 1.933 | 1.891 (slow_cold) to 1.980 (fast_hot) | extracted core | gain |
+| peak stage output, 0 dBFS tone, share of full scale | 80% | 36.4% | 40.2% at fast_hot | extracted core | stage |
+| the same over ten mismatch samples at typical | 80% | | 44.5% (sample 9) | extracted core | stage |
+| power from vdd, vref and ibias (typical row) | 6 mW | 4.28 mW | | extracted core | stage |
+| input-referred noise, 7.5 to 12.5 MHz (.noise estimate) | 100 uVrms (stretch 70) | 65.5 uVrms | 78.7 uVrms at slow_hot | extracted core | noise |
+| wake-up to 1% settled from a full-scale entry, worst of three releases | 500 ns | 328.8 ns | 394.8 ns at slow_hot; void at slow_cold in this run (see below) | extracted core | wakeup |
+| power-down current at fast_hot, code 26 | 10 uA | | 9.89 uA | extracted core | powerdown |
+| differential loop phase margin, worse of codes 0 and 31 | 45 deg | 59.8 deg | 50.8 deg at fast_cold | extracted core | stability |
+| common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 69.2 deg | 52.0 deg at fast_cold | extracted core | stability |
+| calibration oscillator start-up, worse of codes 0 and 31 | 2000 ns | 281.8 ns | 434.6 ns at slow_hot | extracted core | oscillation |
+| settled oscillation over the stage's peak, codes 0, 16 and 31 | R +- 0.3% (0.93244 to 0.93806) | 0.93398 to 0.93585 | 0.93216 (fast_cold) to 0.93846 (fast_hot), not met | extracted core | oscillation_ratio |
+| settled oscillation amplitude, peak differential | 130 to 170 mV | 147.9 to 148.6 mV | 146.2 to 151.9 mV | extracted core | oscillation_ratio |
+| calibration loop gain at its zero-phase crossing | at least 1.5 | 6.14 to 6.17 | 4.08 at fast_hot | extracted core | oscillation_ratio |
+| calibration time over a +-20% RC spread | 50 us | 41.69 us | 41.85 us at slow_hot | model | calibration |
+| calibration landing error over a +-20% RC spread | +-2% | -1.68% | -1.68% | model | calibration |
+| model against transistors, stage gain at 10 MHz | 0.5 dB | 0.069 dB | 0.079 dB at slow_cold | model, extracted core | model |
+| model's stage peak against the transistors', codes 0, 16, 31 | +-0.2% | -0.040% | -0.094% at fast_hot | model, extracted core | model |
+| logic testbench, failed checks of 171 cases | 0 | 0 | | RTL in Icarus | logic |
+| unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic |
+| setup and hold slack, slow and fast corners, 5% derate | at least 0 | 18.32 ns, 0.092 ns | | routed logic | flow |
+| router violations | 0 | 0 | | routed logic | flow |
 
-The searched codes were 14, 2, 4, 27 and 29 at typical, slow_hot,
+The model's search chose codes 13, 2, 3, 26 and 29 at typical, slow_hot,
 slow_cold, fast_hot and fast_cold. Every stage run, at the corners and in
 the samples, saw all nine flash levels and no wrong flash decision away
-from a threshold, with the input at 102.5 to 103.0% of full scale (the
-source is set from the pin voltage of an AC run); the testbench fails a
-run that misses any of these. Before each wake-up release the output was
-2.6 to 8.0% of the steady amplitude (void above 10%), against 1.9 to 6.1%
-before the next-stage flash joined the load. The noise stretch limit of
-70 uVrms is missed at slow_hot (76.6) and fast_hot (71.2). The biquad's
-own peak, |v(out)/v(X)|, lies 9.8 to 10.6% above the stage's at the five
-corners (tune testbench); the calibration loop sits on that peak, the
-interim search on the stage's (signoff/pending: biquad_peak_definition).
-The ratio row compares the loop's AC zero-phase crossing with that peak;
-a settled transient runs about 1.5% below the crossing
-(oscillation_ratio_settled). One stage run, fast_cold, stopped on a time
-step too small at 1804.1 ns and went on from its checkpoint at 1704.1 ns.
+from a threshold, with the input at 102.6 to 103.1% of full scale; no
+whole-stage transient stopped on a time step. The noise stretch limit of
+70 uVrms is missed at slow_hot (78.7) and fast_hot (72.4).
 
-Against the previous whole check, the lattice was re-centred and the
-next-stage flash joined the load. The peak output at typical rose from
-28.2% to 33.1%, because the stage testbench's tone lies 167 kHz above
-10 MHz, where the re-centred lattice's phase error is 0.82 degrees higher
-than at 10 MHz. A least-squares fit of the output's fundamental against
-the input's, divided by the stage's AC gain at the tone, gives the phase
-mismatch between the paths: -0.07 degrees before the lattice change and
-+1.20 degrees after it (by hand, typical, schematic, from the stage runs
-on the two lattices without the new load). Carried to 10 MHz with the
-lattice's own slope, that is -0.89 degrees before and +0.38 degrees
-after, so the change brought the paths closer at 10 MHz but left the
-quantiser delay in the stage about 0.11 ns longer than the lattice's
-target (signoff/pending: lattice_target_delay).
+In this run the wake-up testbench declared its slow_cold run void: before
+the third release the output reached 10.6% of the steady amplitude, where
+10% is allowed, because the -26 dBFS tone leaked through the biquad's
+resistors to the outputs with the OTA off (3.2 to 4.0 mV against 37.8 mV).
+The output shorting pair of power-down was then made four times wider
+(500 ohm), after which `signoff sim signoff/hatvane.toml wakeup --corner
+slow_cold` gave 325.3 ns with 3.95 to 4.14% before the releases
+(extracted core). The other corners were not run again after that change.
 
-Noise is shared between the biquad's resistors (51.2% of the output noise
-power) and the OTA (46.0%); the DAC, prefilter and lattice take 1.2%,
-1.1% and 0.6% (noise testbench, typical). Calibration time and error, the
-model's agreement and the logic's figures have no value yet, because the
-model and the calibration logic are not built.
+At slow_cold the oscillation_ratio testbench gave no figure: its loop deck
+found no operating point with cal high at code 0 on the extracted core, so
+the ratio, amplitude and loop-gain rows have no value there
+(signoff/pending).
 
-The block testbenches print the figures below at typical (`make blocks`,
-schematic, run on this revision; the comparator, DAC delay and lattice
-figures from `signoff sim signoff/hatvane.toml comparator` and the same for
-dac_delay and lattice at each corner, schematic, after the lattice change
-below). The comparator and DAC figures are those of the nominal sample;
-their spread under mismatch is given in the subsection on mismatch below.
+The settled ratio misses its window at fast_cold, code 0, and at fast_hot,
+code 31, by 0.03 and 0.04% (signoff/pending). R, 0.93525, was measured on
+the extracted core at code 16, typical, and sets the logic's target count,
+276.
+
+Records outside the check, each on this revision's circuits unless it
+says otherwise:
+
+| record | result | run |
+|---|---|---|
+| 0 dBFS at 7.55 and 12.45 MHz, typical, code 13 | 60.5% and 64.0% of full scale | `make band-edges`, extracted core |
+| 0 dBFS at exactly 10 MHz, eight sampling phases, typical, code 13 | 38.17% at most (14.4 to 38.2%), against 36.4% from the stage testbench, 1.8 points apart (signoff/pending) | `make eight-phase`, extracted core |
+| crossed corners of the testbenches that hold the core (tune, stability, powerdown) | every row met; smallest differential margin 46.4 deg at slow_cold, 1.26 V; power-down 8.49 uA at fast MOS, slow passives, 85 C | `signoff sim records/crossed.toml tune stability powerdown` and the two `--at` runs of `make crossed`, extracted core, before the calibration transconductor was rebuilt |
+| peak residue at 99.87% of 1000 mismatch draws, 0 dBFS, 10 MHz | 47.4 to 55.9% over the corners | `make records`, model on schematic block parameters |
+| worst peak residue over band and level | 65.7 to 68.2% over the corners, at the band edges | `make records`, model on schematic block parameters |
+
+The crossed corners of the blocks that are not drawn (comparator, ladder,
+DAC, clock, lattice, prefilter) were last run on the schematic core
+(doc/design_failures.rst, section 12); the ladder's tap error of 2.13 mV
+at fast MOS, slow passives and 85 C misses its 2 mV block target
+(signoff/pending).
+
+### Block testbenches
+
+The block testbenches printed the figures below at typical (`make blocks`,
+schematic blocks, on the revision before the extracted core entered the
+stage). The comparator and DAC figures are those of the nominal sample;
+their spread under mismatch is given in the subsection below.
 
 | block figure | target | typical, schematic | testbench |
 |---|---|---|---|
@@ -105,51 +118,12 @@ their spread under mismatch is given in the subsection on mismatch below.
 | ladder tap error, 99 uA from vref | 2 mV | 1.32 mV | ladder |
 | DAC element weight error, nominal sample | sigma at most 0.3% | 0.002% | dac_element |
 | flash clock edge to 50% of the DAC current, less half a period | centred in the lattice | 0.430 ns | dac_delay |
-| input-path phase against the quantiser path at 10 MHz, searched code | 0.8 deg | -0.06 deg at code 14 (gain +0.01%) | lattice |
+| input-path phase against the quantiser path at 10 MHz, searched code | 0.8 deg | +0.58 deg at code 13 (gain -1.18%), extracted core, `signoff sim signoff/hatvane.toml lattice --corner typical` | lattice |
 | prefilter corner from a 321 ohm source, code 13 | 20 MHz +- 5% | 24.6 MHz | prefilter |
 | clock edge to the flash phase, one clock after the restart | | 0.34 ns | clock |
 | skew between the flash and DAC phases | 100 ps | 26 ps | clock |
 | stagger of the calibration switches, at cal and after a wake-up | at least one clock | 47.9 ns, 57.8 ns | clock |
 | restart after power-down to the first flash phase | | 33.0 ns | clock |
-
-The aperture is the time after the flash clock edge (clk through 0.6 V)
-at which an input crossing the +50 mV trip point at the pins still sets
-the decision. The comparator testbench finds it by bisection with a ramp as
-steep as a full-scale 10 MHz tone at mid-scale, and averages a rising and
-a falling ramp (0.254 and 0.230 ns at typical). Its clock runs through the
-flash phase's buffers into 160 fF, so that it rises in 157 ps as the flash
-phase does in the DAC delay testbench, because the aperture follows the
-edge rate. At the +150, +250 and +350 mV thresholds the aperture was
-0.227, 0.203 and 0.177 ns (by hand, typical, the same testbench with its
-threshold moved), so the fundamental of a full-scale tone sees 0.218 ns.
-
-The quantiser path delays the input by one clock period, plus the flash
-clock edge to the DAC current, less the aperture: 25.188 ns at typical.
-The lattice is centred on that delay. The lattice testbench runs the
-interim search at each corner and reads the input path at the searched
-code against 25.188 ns. The table below also gives the phase error
-against each corner's own quantiser delay (3.6 degrees per ns at 10 MHz).
-
-| corner | code | aperture | edge to DAC current | sampling to DAC current, beyond 25 ns | phase error, against 25.188 ns | against the corner's own delay | gain error |
-|---|---|---|---|---|---|---|---|
-| typical | 14 | 0.242 ns | 0.430 ns | 0.188 ns | -0.06 deg | -0.06 deg | +0.01% |
-| slow_hot | 2 | 0.442 ns | 0.600 ns | 0.158 ns | +0.44 deg | +0.33 deg | -11.57% |
-| slow_cold | 4 | 0.648 ns | 0.579 ns | -0.069 ns | -0.61 deg | -1.53 deg | -8.77% |
-| fast_hot | 27 | 0.133 ns | 0.318 ns | 0.185 ns | +0.58 deg | +0.57 deg | +10.10% |
-| fast_cold | 29 | 0.139 ns | 0.303 ns | 0.164 ns | +0.02 deg | -0.07 deg | +12.47% |
-
-Before the change the lattice, trimmed at code 13 against the edge to DAC
-current delay alone, read -1.27, -0.79, -1.83, -0.63 and -1.18 degrees at
-the same codes and corners (same testbenches, schematic, previous arms and
-banks). The arms went from 985 to 967 ohm and the banks' fixed parts and
-LSB down by 1.8%, which centres the phase over the corners and zeroes the
-gain error at typical. The gain error follows the resistor corner, as the
-DAC element weights do, so only its typical figure says how well the two
-paths match. The remaining spread comes from the search, which lands
-anywhere in a window one bank step wide. The aperture moves more over the
-corners than the DAC delay, so slow_cold's quantiser delay lies 257 ps
-below typical, against the 100 ps allowed for that spread (signoff/pending:
-quantiser_delay_spread).
 
 ### Comparator and DAC mismatch
 
@@ -181,253 +155,139 @@ mean to about a fifth of the sigma.
 The element weight meets its target of 0.3% sigma at every corner. The
 offset sigma misses its target of 6 mV at the +-350 mV thresholds at every
 corner, and at -50 mV at typical and at both thresholds of +-50 mV at the
-fast corners (signoff/pending: comparator_offset_sigma). The search was
-checked on one comparator a threshold without mismatch at typical, by hand
-with eight decisions: it found the +50 mV trip at -0.72 mV, where the
-comparator testbench, run by hand the same way, finds -0.30 mV with its
-rising input and -0.66 mV with the input falling. The comparator keeps
-about 0.36 mV of hysteresis and the search lands within it. The cost
+fast corners (signoff/pending: comparator_offset_sigma). The cost
 follows the number of comparators times the decisions, and the whole
 `make mismatch` took 29.9 CPU-minutes.
 
 ## 2. Use
 
-The project needs `signoff`, the sign-off command installed on the machine,
-ngspice 45, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3
-with NumPy and pytest. Only a run that ends in `SIGNOFF PASS` is signed off;
-`SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the
+machine, ngspice 45, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`,
+Icarus Verilog, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, and
+Python 3 with NumPy, pytest and cocotb (matplotlib for `make plots`). Only
+a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed stands in signoff/pending.
 
 ```
-make               # the stage's row testbenches at typical, then the results table
-make check         # tests of the measurement code, the core's layout, then signoff run on every configuration
-make layout        # build/gds/resonator_core.gds from layout/resonator_core.py
-make layout-plot   # doc/resonator_core_layout.png from the GDS
-make blocks        # block testbenches at typical, figures without rows
-make mismatch      # comparator offset and DAC element weight under mismatch, every corner
-make method-check  # stage transient under the sign-off options against the gear reference, every corner
-make crossed       # shortest testbench of each block at the crossed corners
+make                # the stage's row testbenches at typical, then the results table
+make check          # tests, the core's layout and extraction, then signoff run on every configuration
+make layout         # build/gds/resonator_core.gds from layout/resonator_core.py
+make extract        # the core's extracted netlist with its fingers merged, and its wiring per net
+make layout-plot    # doc/resonator_core_layout.png from the GDS
+make plots          # the datasheet's curves at typical (doc/*.png)
+make model-typical  # model/typical.toml, the model's typical parameters, from block testbenches
+make logic          # the calibration logic's testbench and reset test
+make flow           # the calibration logic through OpenROAD-flow-scripts
+make blocks         # block testbenches at typical, figures without rows
+make mismatch       # comparator offset and DAC element weight under mismatch, every corner
+make records        # the model's residue records over mismatch, band and level, every corner
+make eight-phase    # 0 dBFS at exactly 10 MHz at eight sampling phases, typical
+make band-edges     # 0 dBFS at 7.55 and 12.45 MHz, typical
+make oscillation-record  # clocked against stopped settled oscillation, and a mismatch sample
+make method-check   # stage transient under the sign-off options against the gear reference
+make crossed        # shortest testbench of each block at the crossed corners
 ```
 
-`.ci/run` installs the Python packages and calls `make check`. The
-simulator options of every testbench are those of the `[spice]` table of
-each configuration, and the hand runs of measure/ngspice.py read the same
-table.
+`.ci/run` installs the Python packages and calls `make check`. Every
+simulation takes its options from the `[spice]` table of its
+configuration; the whole-stage transients add KLU (measure/testbench.py).
 
-## 3. Interface
+## 3. Simulation cost
 
-The stage has the pins below (subcircuit `hatvane` in circuits/hatvane.sp).
+The CPU time of each row testbench in the whole check of this revision,
+summed from signoff's run folders (the simulation_cpu_s line of each
+command testbench, the flow's flow_cpu_s, and for the oscillation deck the
+time from its command file to its log, one single-threaded ngspice on a
+core of its own):
 
-| pin | direction | description |
-|---|---|---|
-| inp, inn | in | input, 0.8 Vppd differential full scale, common mode 0.6 V |
-| outp, outn | out | residue, common mode 0.6 V |
-| d7 ... d0 | out | thermometer code (d0 for the -350 mV threshold), valid after the falling clock edge |
-| clk | in | 40 MHz clock, CMOS levels |
-| pd | in | power-down, active high, asynchronous |
-| code4 ... code0 | in | bank code of the lattice, prefilter and resonator |
-| cal | in | turns on the calibration transconductor; the last part of the n side's return follows one to two clocks later, which kicks the resonator, and all of it turns off when cal falls |
-| osc | out | sign of the residue, sampled on the rising clock edge |
-| vref | in | 0.8 V DAC and ladder reference |
-| ibias | in | 20 uA sourced into the pin |
-| vdd, vss | supply | 1.14 to 1.26 V |
+| configuration | testbench | runs | CPU-minutes |
+|---|---|---|---|
+| hatvane | calibration | 5 | 2.7 |
+| hatvane | flow | 1 | 4.4 |
+| hatvane | gain | 5 | 5.6 |
+| hatvane | logic | 1 | 2.2 |
+| hatvane | model | 5 | 7.6 |
+| hatvane | noise | 5 | 5.7 |
+| hatvane | oscillation | 5 | 56.8 |
+| hatvane | oscillation_ratio | 5 | 81.8 |
+| hatvane | powerdown | 1 | 2.1 |
+| hatvane | stability | 5 | 8.3 |
+| hatvane | stage | 15 | 189.6 |
+| hatvane | tune | 5 | 6.7 |
+| hatvane | wakeup | 5 | 87.6 |
+| hatvane | all | | 461.2 |
 
-The input must be quiet while cal is high. How quiet has not been simulated
-yet, and the limit stands in signoff/pending.
+That is far over the budget of 180 CPU-minutes (signoff/pending:
+ci_cpu_budget); the two faults' runs and signoff/resonator.toml come on
+top. The whole `.ci/run` ran from 08:11 to past 09:35 on 8 cores. The
+stage testbench's 15 whole-stage transients, the wake-up's and the two
+oscillation testbenches take 90% of it. `python3 scripts/cpu_table.py`
+does not yet read the flow testbench's line.
 
 ## 4. Testbenches
 
 Each row testbench drives the stage through the bench models of
-benches/bench_models.sp: the transducer (0.6 V common mode, 50 ohm noiseless
-and 2 pF a side), a PMOS mirror into ibias, two-inverter drivers with 100 ps
-edges on every digital pin, the reference through 10 ohm with 100 pF at the
-pin, and a copy of the next stage's input network as the load. That load
-holds the next stage's flash as one StrongArm front end with each device
-of the comparator eight times over, on a threshold tap of its own from the
-bench reference and clocked from the bench's clock edge, so that the
-kickback of eight comparators deciding alike reaches the outputs (at
-full-scale residue behind the OTA's output impedance, 2.1 and 3.5 mV at a
-pin on the rising and falling edges, and within 1% of the real flash's
-kickback without the lattice, next_stage_load testbench, typical,
-schematic). Testbenches that need a bank code run the
-calibration's search first (measure/search.py, measure/calibrate.py): most significant bit first,
-target count 259, half the bank's largest step (2.08%) above 256, with
-trial frequencies taken from the peak of the stage's response in AC runs,
-until the model's search replaces it. Each search first settles the stage
-from rest over three clocks and six more periods with the clock stopped,
-and seeds every AC run from that state. The tune testbench also prints the
-peak of the biquad's own response, |v(out)/v(X)|, and its ratio to the
-stage's.
+benches/bench_models.sp: the transducer (0.6 V common mode, 50 ohm
+noiseless and 2 pF a side), a PMOS mirror into ibias, two-inverter drivers
+with 100 ps edges on every digital pin, the reference through 10 ohm with
+100 pF at the pin, and a copy of the next stage's input network as the
+load, whose flash is one clocked StrongArm front end with each device
+eight times over, so that the next stage's kickback reaches the outputs.
+Every stage testbench simulates the extracted resonator core (capacitance
+only, fingers merged by make extract) and the other blocks as schematics
+with estimated wire loads.
 
-The oscillation testbench starts the calibration loop at codes 0 and 31
-and stops each run 450 ns after the output first reaches 90 mV. The ratio
-testbench opens the calibration loop at the transconductor's gates and
-compares its zero-phase crossing with the peak of |v(out)/v(X)| at codes 0,
-16 and 31.
+A testbench that needs a bank code runs the model's search first
+(measure/calibrate.py): the model's block testbenches at the corner
+(measure/blocks.py), the calibration's rule and target applied to the
+model's settled oscillation of each trial code (model/oscillation.py),
+then one settling run of the stage with the clock stopped that seeds its
+operating points. The tune testbench reports the transistor stage's peak
+from the pins at that code, with the clocks held.
 
-The wake-up testbench runs three power-down cycles in one transient,
-started from the search's settled state. In each, half a period of
-full-scale tone takes the flash and the DAC to an end code (top, bottom,
-top), pd rises before the next flash decision and holds for 400 ns with
-the clock stopped, and pd falls 0.2, 0.6 and 0.9 clock periods after a
-rising edge, with the clock high at the first release and low at the
-others. The -26 dBFS tone runs throughout. The last period of the run is
-the steady state of every release. The figure of a release is void unless
-the output over the tone period before it stays below 10% of that
-amplitude, and it must stay within 1% for the last 100 ns of its 750 ns
-window, or for the last 300 ns of the last window, which holds the
-reference; the largest figure the windows can measure is 650 ns. Before the
-latches' reset to mid-scale, the DAC kept its end code through power-down
-and the row was missed: 535.25, 528.50 and 523.50 ns at typical, with 5.88,
-3.43 and 3.52% of the amplitude left before the releases (`signoff sim
-signoff/hatvane.toml wakeup --corner typical`, schematic, code 14, on the
-revision before the reset). The testbench took 856.2 CPU seconds there,
-against 1105.8 s for the three separate runs from a quiet input that it
-replaces (335.5 ns). The settling time also depends on where in the
-tone's period pd falls (the three releases of a 400 ns hold gave 535.25 to
-523.50 ns on that revision), and the three releases sample three tone
-phases, not a searched worst one.
+The oscillation_ratio testbench takes, at codes 0, 16 and 31, the stage's
+peak from an AC run, the calibration loop's gain at its zero-phase
+crossing, and a settled oscillation: the clock runs until both calibration
+switches are closed, then stops low with the flash and DAC at mid-scale,
+and the frequency and amplitude are read once two halves of the settled
+window agree. The oscillation testbench starts the loop from its kick
+alone at codes 0 and 31 and reads the time to 90 mV with regular osc
+edges.
 
-Every simulation takes its options from the `[spice]` table of its
-configuration: gear integration, the sparse solver and rshunt. The
-whole-stage transients of the stage, method-check and wake-up testbenches
-add KLU (measure/testbench.py), which the method check below holds against
-the sparse solver; .noise keeps the sparse solver, which KLU breaks. The
-settling run before each search, which only seeds operating points, and
-the start-up deck run on the trapezoidal rule with KLU at a 2.5 ns step:
-the same settled state within 1.4 mV at typical, slow_cold and fast_hot,
-and start-up times 0.12 ns longer at typical and slow_hot, for 0.72 and
-0.75 of the CPU time (by hand, schematic, before the lattice and load
-changes of this revision).
+The wake-up testbench runs three power-down cycles in one transient. In
+each, half a period of full-scale tone takes the flash and the DAC to an
+end code, pd rises before the next flash decision and holds for 400 ns
+with the clock stopped, and pd falls 0.2, 0.6 and 0.9 clock periods after
+a rising edge, with the clock high at the first release and low at the
+others. A release is void unless the output before it stays below 10% of
+the steady amplitude. The three releases sample three tone phases, not a
+searched worst one.
 
 A whole-stage transient now and then stops on a time step too small a few
-picoseconds after a clock edge, at an instant that belongs to that one run:
-a 0.1% change of a bench capacitor or a tolerance takes the same deck past
-it (design failures, simulation cost). These transients therefore save
-every named node's voltage every 100 ns, 4 ns after a falling clock edge,
-and a stopped run goes on from its last checkpoint in a new run whose
-sources are shifted by that time, its operating point holding every named
-node at the saved voltage (measure/segments.py). The wake-up testbench
-saves no state in power-down, where an ngspice resume stops at once. Each
-stop is printed on stderr, and `make check` lists them after each
-configuration. Only a stop before the first checkpoint runs again from the
-start at a relative tolerance of 1e-4. A stopped toy run carried on this
-way lies within 0.1 mV of an unbroken one (tests/test_segments.py), and
-with checkpoints the typical stage run gave the same peak residue and
-power as the whole check before them (28.228% and 4.287 mW, `signoff sim
-signoff/hatvane.toml stage --corner typical --samples 0`, schematic, before
-the lattice and load changes). In the method check below, the fast_cold
-reference stopped once and went on from its checkpoint.
+picoseconds after a clock edge. These transients save every named node
+every 100 ns, and a stopped run goes on from its last checkpoint
+(measure/segments.py); each stop is printed and listed by `make check`.
 
-The method check (`make method-check`, schematic, this revision) runs the
-0 dBFS stage transient under the sign-off options and under the gear
-reference with the sparse solver, both at 1 ns, at the searched code of
-each corner:
+The logic testbench (benches/logic.py) runs 171 cocotb cases on Icarus
+around the model's oscillation (measure/stimulus.py) and a reset test that
+counts unknown outputs. The flow testbench (benches/flow.py) takes
+rtl/calibration.sv through OpenROAD-flow-scripts for ihp-sg13g2 with the
+slow and fast corners and a 5% derate, and reads slack and violations from
+the flow's own reports.
 
-| corner | code | peak output, reference | shift, points of full scale | rms difference | flash decisions differing | CPU time against the reference |
-|---|---|---|---|---|---|---|
-| typical | 14 | 33.09% | 0.00 | 0.000 mV | 0 of 59 | 0.89 |
-| slow_hot | 2 | 34.20% | 0.00 | 0.009 mV | 0 | 0.91 |
-| slow_cold | 4 | 29.57% | -0.01 | 0.025 mV | 0 | 0.89 |
-| fast_hot | 27 | 37.39% | 0.00 | 0.000 mV | 0 | 0.90 |
-| fast_cold | 29 | 34.91% | 0.00 | 0.000 mV | 0 | 0.90 |
-
-The trapezoidal rule with KLU at a 2.5 ns step, checked the same way on
-the revision before the lattice and load changes, took 0.61 to 0.72 of the
-reference's CPU time and agreed within 0.32 points of full scale at
-typical, slow_hot and fast_hot, but moved the peak residue by +6.50 points
-at slow_cold and +30.09 at fast_cold. At fast_cold the input crossed the
-+350 mV threshold 2 mV above it at a flash edge, the two runs decided that
-comparator differently, and the output carried one DAC step more for a
-clock period. Such a decision lies within any comparator's offset, so the
-peak residue at full scale depends on it; the 1% agreement asked of a
-method cannot be met there, and the stage stays on gear.
-
-The CPU time of each row testbench over that whole check, written by
-`python3 scripts/cpu_table.py build/signoff/hatvane build/signoff/resonator`
-from signoff's run folders (a command testbench's own count of its
-simulations' CPU seconds; for the deck testbenches, oscillation and
-powerdown, the time from the run's start to its log, one single-threaded
-ngspice on a core of its own):
-
-| configuration | testbench | runs | CPU-minutes |
-|---|---|---|---|
-| hatvane | gain | 5 | 4.0 |
-| hatvane | noise | 5 | 4.2 |
-| hatvane | oscillation | 5 | 27.1 |
-| hatvane | oscillation_ratio | 5 | 5.6 |
-| hatvane | powerdown | 1 | 1.1 |
-| hatvane | stability | 5 | 3.6 |
-| hatvane | stage | 15 | 163.1 |
-| hatvane | tune | 5 | 3.1 |
-| hatvane | wakeup | 5 | 73.1 |
-| resonator | core_loop | 5 | 7.0 |
-| all | | | 291.9 |
-
-The whole `.ci/run` took 45.3 minutes on 8 cores and 298.9 CPU-minutes of
-user time (`time`); the rest of it is the tests, the layout, DRC, LVS,
-extraction and the two faults' runs. That is still more than the budget
-of 180 CPU-minutes (signoff/pending: ci_cpu_budget), and a 2-core machine
-would take about 150 minutes. The previous whole check took 373.5
-CPU-minutes in the same testbenches. The stage testbench's 15 runs take
-586 to 799 CPU seconds each, search included, with one stiff stop carried
-on from its checkpoint (fast_cold) instead of two runs repeated at the
-tighter tolerance. The savings came from the checkpoints, KLU (0.89 to
-0.91 of the CPU time, method check above), the trapezoidal settling run
-and start-up deck, while the next-stage flash in the load added 14 MOS
-(904 in the stage bench) and about 16% to each whole-stage transient,
-from the extra steps after each clock edge (300 ns of the typical stage,
-by hand, 6392 to 7444 Newton iterations). perf puts two thirds of a
-whole-stage transient in the PSP model and its maths library, and the
-cost follows the MOS count and the Newton iterations, which the bursts
-after the clock edges set.
-
-## 5. Crossed corners
-
-`make crossed` runs the shortest testbench of each block once at corners
-that cross the locked ones: slow MOS with fast passives at -20 C and
-1.14 V, fast MOS with slow passives at 85 C and 1.26 V, and the sf and fs
-MOS corners at 27 C and 1.2 V (records/crossed.toml), and fast_hot at
-1.14 V and slow_cold at 1.26 V. Its run on this revision (schematic, about
-12 minutes on 8 cores shared with another simulation) gave the figures
-below; the locked corners are unchanged.
-
-| crossed corner | peak error | DM / CM margin | power-down | ladder tap error | comparator decision, kickback | DAC delay |
-|---|---|---|---|---|---|---|
-| slow MOS, fast passives, -20 C | -0.47% (code 28) | 59.2 / 87.8 deg | 0.015 uA | 0.62 mV | 2.55 ns, 0.88 mV | 0.54 ns |
-| fast MOS, slow passives, 85 C | +0.40% (code 2) | 64.8 / 96.9 deg | 8.47 uA | 2.13 mV | 0.69 ns, 1.96 mV | 0.33 ns |
-| sf | -1.31% (code 14) | 59.2 / 91.6 deg | 0.21 uA | 1.44 mV | 1.00 ns, 1.42 mV | 0.40 ns |
-| fs | -1.48% (code 14) | 63.0 / 92.8 deg | 0.37 uA | 1.21 mV | 1.19 ns, 1.32 mV | 0.45 ns |
-| fast_hot at 1.14 V | -0.94% (code 26) | 80.4 / 93.2 deg | 7.86 uA | 1.04 mV | 1.02 ns, 1.44 mV | 0.37 ns |
-| slow_cold at 1.26 V | -1.10% (code 4) | 47.9 / 85.9 deg | 0.018 uA | 1.54 mV | 1.12 ns, 1.33 mV | 0.46 ns |
-
-Every row that the set runs was met. The ladder's tap error of 2.13 mV at
-fast MOS with slow passives misses its 2 mV block target and stands in
-signoff/pending. The clock testbench reads its delays on a clock after the
-restart: 0.26 to 0.46 ns from clk to the flash phase at these corners, with
-the skew between the phases at 19 to 35 ps and the restart after a
-power-down at 33 ns everywhere. An earlier run of the set, on the revision
-with flip-flops in the DAC and clock, had found the clock testbench
-counting edges from power-up, where the restart flops were unset (25.3 to
-25.5 ns at five corners); that was mended before this run.
-
-The lattice and prefilter testbenches then read a fixed code 13, so their
-figures at crossed passives (up to 8.7 degrees of lattice phase) said
-nothing of the searched code. The lattice testbench now runs the search
-and has not been run at the crossed corners since, and the comparator
-figures above predate the testbench's flash-like clock. The
-DAC element's weight moves 8.5 to 10.7% from nominal wherever the passives
-leave typical, as the whole bank of resistors does.
-
-## 6. Files
+## 5. Files
 
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a file; the leaf blocks are the sign-off cells |
 | layout/ | the klayout.db script of the resonator core and its plot |
-| benches/ | testbench decks and command testbenches |
+| rtl/ | the calibration logic, rtl/calibration.sv |
+| flow/ | the logic's configuration and constraints for OpenROAD-flow-scripts |
+| model/ | the Python model of errors and noise, and its typical parameters |
+| benches/ | testbench decks, command testbenches and the logic's cases |
 | measure/ | search and measurement code of the command testbenches |
-| tests/ | pytest tests of the measurement code; tests/faults holds the planted faults |
+| tests/ | pytest tests of the measurement code and the model; tests/faults holds the planted faults |
 | signoff/ | configurations, locked limits and the pending list |
-| records/ | configurations of the records outside the check (crossed corners) |
-| scripts/ | the typical run's results table and the CPU-minutes per testbench of a whole check |
-| doc/ | design review, design failures and the layout plot |
+| records/ | configurations of the records outside the check |
+| scripts/ | results table, CPU-minutes per testbench, the model's typical parameters, merged extraction, plots |
+| doc/ | datasheet, design review, design failures and the curves |
