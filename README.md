@@ -85,16 +85,17 @@ code 31, by 0.03 and 0.04% (signoff/pending). R, 0.93525, was measured on
 the extracted core at code 16, typical, and sets the logic's target count,
 276.
 
-Records outside the check, each on this revision's circuits unless it
-says otherwise:
+Records outside the check, each on the extracted core at the model's
+code, but run before the calibration transconductor was rebuilt and the
+output shorting pair widened, unless it says otherwise:
 
 | record | result | run |
 |---|---|---|
-| 0 dBFS at 7.55 and 12.45 MHz, typical, code 13 | 60.5% and 64.0% of full scale | `make band-edges`, extracted core |
-| 0 dBFS at exactly 10 MHz, eight sampling phases, typical, code 13 | 38.17% at most (14.4 to 38.2%), against 36.4% from the stage testbench, 1.8 points apart (signoff/pending) | `make eight-phase`, extracted core |
-| crossed corners of the testbenches that hold the core (tune, stability, powerdown) | every row met; smallest differential margin 46.4 deg at slow_cold, 1.26 V; power-down 8.49 uA at fast MOS, slow passives, 85 C | `signoff sim records/crossed.toml tune stability powerdown` and the two `--at` runs of `make crossed`, extracted core, before the calibration transconductor was rebuilt |
-| peak residue at 99.87% of 1000 mismatch draws, 0 dBFS, 10 MHz | 47.4 to 55.9% over the corners | `make records`, model on schematic block parameters |
-| worst peak residue over band and level | 65.7 to 68.2% over the corners, at the band edges | `make records`, model on schematic block parameters |
+| 0 dBFS at 7.55 and 12.45 MHz, typical, code 13 | 60.5% and 64.0% of full scale | `make band-edges` |
+| 0 dBFS at exactly 10 MHz, eight sampling phases, typical, code 13 | 38.17% at most (14.4 to 38.2%), against 36.4% from the stage testbench, 1.8 points apart (signoff/pending) | `make eight-phase` |
+| crossed corners of the testbenches that hold the core (tune, stability, powerdown) | every row met; smallest differential margin 46.4 deg at slow_cold, 1.26 V; power-down 8.49 uA at fast MOS, slow passives, 85 C | `signoff sim records/crossed.toml tune stability powerdown` and the two `--at` runs of `make crossed`, before the model's search |
+| peak residue at 99.87% of 1000 mismatch draws, 0 dBFS, 10 MHz | 47.4 to 55.9% over the corners | `make records`, model on schematic block parameters, before the extracted core |
+| worst peak residue over band and level | 65.7 to 68.2% over the corners, at the band edges | `make records`, model on schematic block parameters, before the extracted core |
 
 The crossed corners of the blocks that are not drawn (comparator, ladder,
 DAC, clock, lattice, prefilter) were last run on the schematic core
