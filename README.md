@@ -24,10 +24,14 @@ calibration holds every RC product of the signal path.
 ## 1. Results
 
 Every figure below comes from one whole check, `.ci/run` on a clean clone
-of this revision (`make check`: `signoff run signoff/hatvane.toml` at every
-corner and over ten fixed-seed mismatch samples of the stage, then
-`signoff run signoff/resonator.toml` on the drawn core), unless its line
-names another run. Every stage testbench simulates the extracted resonator
+of the revision before the output shorting pair of power-down was widened
+(`make check`: `signoff run signoff/hatvane.toml` at every corner and over
+ten fixed-seed mismatch samples of the stage), unless its line names
+another run. That check ended SIGNOFF FAIL on two causes described below,
+the wake-up void at slow_cold and the oscillation testbench's missing
+operating point at slow_cold, so make stopped before `signoff run
+signoff/resonator.toml`; the core's figures come from `signoff sim
+signoff/resonator.toml core_loop` at each corner named. Every stage testbench simulates the extracted resonator
 core (capacitance only) with the other blocks as schematics, marked
 "extracted core" below; "model" marks a figure of the Python model, and
 "layout" the drawn core alone. Rows not met, and parts not yet built, stand
@@ -58,6 +62,7 @@ calibration sequence and the curves.
 | unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic |
 | setup and hold slack, slow and fast corners, 5% derate | at least 0 | 18.32 ns, 0.092 ns | | routed logic | flow |
 | router violations | 0 | 0 | | routed logic | flow |
+| core's differential loop margin, extracted core alone | 45 deg | | 50.8 deg at fast_cold (`signoff sim signoff/resonator.toml core_loop --corner fast_cold`) | layout | core_loop |
 
 The model's search chose codes 13, 2, 3, 26 and 29 at typical, slow_hot,
 slow_cold, fast_hot and fast_cold. Every stage run, at the corners and in
@@ -220,7 +225,8 @@ core of its own):
 
 That is far over the budget of 180 CPU-minutes (signoff/pending:
 ci_cpu_budget); the two faults' runs and signoff/resonator.toml come on
-top. The whole `.ci/run` ran from 08:11 to past 09:35 on 8 cores. The
+top. The whole `.ci/run` took 83.8 minutes on 8 cores and 465.6
+CPU-minutes of user time (`time`), without signoff/resonator.toml. The
 stage testbench's 15 whole-stage transients, the wake-up's and the two
 oscillation testbenches take 90% of it. `python3 scripts/cpu_table.py`
 does not yet read the flow testbench's line.
