@@ -487,6 +487,21 @@ are from schematic simulations at the typical corner unless stated.
        configuration takes that netlist as the core's extracted netlist,
        which signoff matches against the schematic.
 
+   * - The wake-up testbench declared slow_cold void on the extracted core:
+       10.6% of the steady amplitude before the third release
+     - With the OTA off, the -26 dBFS tone leaks through the biquad's
+       resistors to the outputs (3.2 to 4.0 mV against 37.8 mV), and the
+       2 kohm output shorting pair left too much of it.
+     - The pair is four times wider (500 ohm): 3.95 to 4.14% and 325.3 ns
+       (`signoff sim signoff/hatvane.toml wakeup --corner slow_cold`).
+   * - The oscillation_ratio testbench gave no figure at slow_cold on the
+       extracted core
+     - Its loop deck found no operating point with cal high at code 0: gmin
+       stepping, source stepping and the transient operating point failed,
+       at reltol 1e-4 too.
+     - Open; the cal-high operating point is to be seeded from a settled
+       state, as the cal-low one is.
+
 8. Flash and DAC reset, taken back out
 --------------------------------------
 
