@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import bench, calibrate, ngspice, probe, supplies, testbench  # noqa: E402
+from measure import bench, calibrate, ngspice, supplies, testbench  # noqa: E402
 
 # averages over eight clock cycles after settling
 STOP = 400e-9
@@ -26,8 +26,7 @@ REFERENCE = ("xflash", "xdac")
 
 def inner(text):
     """The inner blocks that the circuit holds as instances: the extracted core is flat, so its drivers are not."""
-    return [(name, instance) for name, instance in INNER
-            if any(line.split()[0].lower() == instance for line in probe.subcircuit(text, name)[1:-1] if line.split())]
+    return [(name, instance) for name, instance in INNER if instance in supplies.instances(text, name)]
 
 
 def circuit():
