@@ -23,7 +23,7 @@ feedback.
 
 The lattice cross arms, the prefilter capacitor and the biquad's capacitors
 are banks of one cap_cmim unit under one 5-bit code, so a single
-calibration holds every RC product of the signal path. At power-up the
+calibration sets every RC product of the signal path. At power-up the
 calibration logic closes a current-limited transconductor around the
 biquad, which then oscillates near its peak, counts clock cycles over 64
 oscillation periods for each bit and searches the bank from its most
@@ -147,7 +147,8 @@ and the other blocks as schematics, from the whole check of this revision
      - 1.980
      - V/V
      - gain, extracted core
-   * - Resonator peak against 10 MHz, calibrated code
+   * - Resonator peak against 10 MHz, code calibrated at the same
+       temperature and supply
      - +-2
      - -1.05
      - -0.24
@@ -290,6 +291,12 @@ The logic runs the sequence below after a rising edge of start.
    count above the target means the oscillation is too slow, so the bit is
    cleared.
 4. It lowers cal and raises done with the code held.
+
+The code is not re-tuned when the temperature or supply moves after the
+calibration, and the peak moves with the RC products. A code held while the
+temperature crosses much of the range can leave the +-2% window. A new
+rising edge of start tunes the bank again, with the input quiet as for the
+first calibration.
 
 A bit that does not finish its count within 768 clocks of its code change,
 a count that runs past 512 cycles, or a missing first period ends the

@@ -459,3 +459,10 @@ is named, on the extracted core.
      - Not changed: the stage stays on gear, so no method is adopted that
        the tie rule would judge.
      - method_check record.
+   * - 51
+     - The datasheet's peak window read as holding after the temperature
+       moves on a held code.
+     - low
+     - The peak row names its condition; the calibration section says the
+       code is not re-tuned and that start tunes again.
+     - datasheet sections 3 and 4.

@@ -40,7 +40,7 @@ calibration sequence and the curves.
 
 | figure | limit | typical | worst over the corners | source | testbench |
 |---|---|---|---|---|---|
-| resonator peak against 10 MHz at the model's code | +-2% | -0.24% (code 13) | -1.05% at fast_cold, +0.63% at slow_cold | extracted core | tune |
+| resonator peak against 10 MHz at the model's code, calibrated at the same temperature and supply | +-2% | -0.24% (code 13) | -1.05% at fast_cold, +0.63% at slow_cold | extracted core | tune |
 | stage gain at 10 MHz | 1.9 to 2.1 at typical, 1.8 to 2.2 over corners | 1.933 | 1.891 (slow_cold) to 1.980 (fast_hot) | extracted core | gain |
 | peak stage output, 0 dBFS tone, share of full scale | 80% | 36.4% | 40.2% at fast_hot | extracted core | stage |
 | the same over ten mismatch samples at typical | 80% | | 44.5% (sample 9) | extracted core | stage |
