@@ -58,7 +58,7 @@ xn2  out  mid  vss     vss     sg13_lv_nmos  w=2u  l=0.13u  ng=2
 * they do on this one node.
 * m=8 copies each device with its junction areas. Widths and finger counts
 * scaled by eight instead left the common-mode kick 6% short of the flash's
-* (by hand, typical, schematic).
+* (ngspice -b on copies of the comparator testbench, typical, schematic).
 .subckt next_flash inp inn clk vref vdd vss
 
 * clock inverter
@@ -66,7 +66,7 @@ xn2  out  mid  vss     vss     sg13_lv_nmos  w=2u  l=0.13u  ng=2
 * real clock buffer would and so can only raise the kick. Through 450 ohm,
 * about the next stage's x8 clock buffer, the kick into the comparator
 * testbench's source fell by 4% and the stage testbench took only 1% fewer
-* Newton iterations (by hand, typical, schematic). The front end evaluates
+* Newton iterations (ngspice -b on copies of its deck, typical, schematic). The front end evaluates
 * about 0.3 ns ahead of a real next stage's flash phase.
 xmckp   clkb   clk    vdd    vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  m=8
 xmckn   clkb   clk    vss    vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  m=8

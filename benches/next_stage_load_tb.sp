@@ -62,7 +62,7 @@ xlumped linp linn clk0 vref vdd 0  next_flash
 * Behind the OTA's output impedance
 * ----------------------------------------------------------------------------
 * Output impedance of the resonator at code 14, fitted within 15% from
-* 15 MHz to 16 GHz (AC run, by hand, typical, schematic): per side 12.5 ohm,
+* 15 MHz to 16 GHz (ngspice -b on an AC copy of this deck, typical, schematic): per side 12.5 ohm,
 * then 14 nH damped by 85 ohm, and 6.25 pF at the pin in differential mode.
 * The shared 62 ohm raises the common-mode impedance to the CMFB loop's
 * 136 ohm. The residue is held at full scale, where all eight comparators

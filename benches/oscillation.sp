@@ -44,7 +44,7 @@ bswing  swing   0  v=abs(v(outp)-v(outn))
 * transient method
 * The trapezoidal rule with KLU at a 2.5 ns step took 0.75 of the CPU time
 * of gear at 1 ns, with start-up times 0.12 ns longer at typical and at
-* slow_hot (by hand, schematic).
+* slow_hot (ngspice -b on copies of this deck, schematic).
 .options method=trap klu=1
 
 .control

@@ -32,8 +32,8 @@ its case stands in signoff/pending.
      - The lattice cross arms and the prefilter capacitor are cap_bank
        instances of the resonator's unit, switched by the same code.
      - lattice testbench (typical, codes 0, 14, 31); stage.peak_output_pct
-       at every corner. Corner runs of the lattice alone by hand (not a
-       row): -8.0 to +8.6 degrees at code 14, zeroed near code 1.5 at the
+       at every corner. Corner runs of the lattice alone (ngspice -b on its
+       deck at each corner, not a row): -8.0 to +8.6 degrees at code 14, zeroed near code 1.5 at the
        slow corners and 29 to 30 at the fast ones.
    * - 2
      - With the search target half a step below 256, every landing lies
@@ -207,7 +207,8 @@ its case stands in signoff/pending under the key named.
      - medium
      - Second pair in its own well, 60 uA tail, wider bias units and a
        wider CMFB pair; the worst margin is 49 mV at slow_cold.
-     - ota_margin testbench at every corner (by hand).
+     - ota_margin testbench at every corner
+       (`signoff sim signoff/hatvane.toml ota_margin --corner` each).
    * - 21
      - The lattice was centred on the clock edge, not on the sampling
        instant.
@@ -215,13 +216,14 @@ its case stands in signoff/pending under the key named.
      - The comparator testbench prints the aperture (0.13 to 0.65 ns over
        the corners, 0.242 ns at typical), and the lattice is centred on the
        delay from that instant to the DAC current (25.188 ns at typical):
-       -0.61 to +0.58 degrees at the searched code over the corners. The
+       +0.02 to +1.10 degrees at the searched code over the corners on the
+       extracted core (open: lattice_phase). The
        aperture moves more than the DAC delay, so slow_cold's own delay is
        257 ps short of typical's, and the stage's own fundamental puts the
        delay at typical about 0.11 ns beyond the target (open:
        quantiser_delay_spread, lattice_target_delay).
-     - Lattice testbench at the searched code, every corner (by hand, no
-       row); comparator and dac_delay testbenches.
+     - Lattice testbench at the searched code, every corner (`signoff sim
+       signoff/hatvane.toml lattice --corner` each, no row); comparator and dac_delay testbenches.
    * - 22
      - The wake-up measure passed a stage that never powered down.
      - medium

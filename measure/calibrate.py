@@ -31,8 +31,8 @@ PRIMED = 16
 
 # The settling run only seeds operating points, so it takes the trapezoidal
 # rule with KLU at 2.5 ns: 0.72 of the CPU time of gear at 1 ns, and the same
-# settled state within 1.4 mV at typical, slow_cold and fast_hot (by hand,
-# schematic).
+# settled state within 1.4 mV at typical, slow_cold and fast_hot (ngspice -b on
+# copies of the settling deck, schematic).
 SETTLING = "method=trap klu=1"
 SETTLING_STEP = 2.5e-9
 

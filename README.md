@@ -98,15 +98,16 @@ output shorting pair widened, unless it says otherwise:
 |---|---|---|
 | 0 dBFS at 7.55 and 12.45 MHz, typical, code 13 | 60.5% and 64.0% of full scale | `make band-edges` |
 | 0 dBFS at exactly 10 MHz, eight sampling phases, typical, code 13 | 38.17% at most (14.4 to 38.2%), against 36.4% from the stage testbench, 1.8 points apart (signoff/pending) | `make eight-phase` |
-| crossed corners of the testbenches that hold the core (tune, stability, powerdown) | every row met; smallest differential margin 46.4 deg at slow_cold, 1.26 V; power-down 8.49 uA at fast MOS, slow passives, 85 C | `signoff sim records/crossed.toml tune stability powerdown` and the two `--at` runs of `make crossed`, before the model's search |
+| crossed corners, every block's shortest testbench (tune, stability and powerdown on the extracted core) | every row met; smallest differential margin 46.4 deg at slow_cold, 1.26 V; power-down 9.25 uA at fast MOS, slow passives, 85 C, 9.11 uA at fast_hot, 1.14 V; ladder tap error 2.13 mV at fast MOS, slow passives, 85 C (target 2 mV) and lattice phase 1.62 deg at fast_hot, 1.14 V (target 0.8 deg), both in signoff/pending | `make crossed`, this revision |
 | peak residue at 99.87% of 1000 mismatch draws, 0 dBFS, 10 MHz | 47.4 to 55.9% over the corners | `make records`, model on schematic block parameters, before the extracted core |
 | worst peak residue over band and level | 65.7 to 68.2% over the corners, at the band edges | `make records`, model on schematic block parameters, before the extracted core |
 
-The crossed corners of the blocks that are not drawn (comparator, ladder,
-DAC, clock, lattice, prefilter) were last run on the schematic core
-(doc/design_failures.rst, section 12); the ladder's tap error of 2.13 mV
-at fast MOS, slow passives and 85 C misses its 2 mV block target
-(signoff/pending).
+At the crossed corners the comparator's aperture runs from 0.13 ns (fast
+MOS, slow passives, 85 C) to 0.65 ns (slow MOS, fast passives, -20 C), and
+the prefilter at its fixed code 13 from 20.4 to 30.1 MHz (`make crossed`,
+schematic blocks). The ladder's taps miss by the residue of the
+comparators' kick at each clock edge, which the string does not settle
+within half a clock there (doc/design_failures.rst, section 1).
 
 ### Block testbenches
 
