@@ -20,14 +20,15 @@ sys.path.insert(0, str(ROOT))
 
 from measure import stimulus  # noqa: E402
 from model import oscillation as model  # noqa: E402
+from model import pulling  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Quiet-input limit
 # ---------------------------------------------------------------------------
 # Largest input tone allowed while cal is high, mV peak differential at the
-# pins. It reaches the comparator times the stage gain at 10 MHz.
-QUIET_INPUT_PEAK_MV = 4.0
-STAGE_GAIN = 2.0
+# pins. It reaches the comparator times the stage gain at its frequency and
+# pulls the oscillation within the model's lock range.
+QUIET_INPUT_PEAK_MV = pulling.QUIET_INPUT_LIMIT_MV
 
 # ---------------------------------------------------------------------------
 # Logic under test
@@ -678,7 +679,19 @@ for reset_phase in PD_PHASES:
 TONE_RC = (1.0, 0.85, 1.15)
 
 
-def tone_case(name, rc_scale, tone_hz):
+def lock_ranges(rc_scale, tone_hz):
+    """The model's lock range of the tone at every code, taken once like the bank."""
+    ranges = []
+    for code in range(32):
+        free = model.frequency_hz(code, rc_scale)
+        injected = QUIET_INPUT_PEAK_MV * pulling.input_gain(tone_hz, code, rc_scale=rc_scale)
+        ranges.append(pulling.lock_range_hz(injected, pulling.OSCILLATION_MV,
+                                            pulling.loop_phase_slope_s(free, code, rc_scale=rc_scale)))
+    return lambda code: ranges[code]
+
+
+def tone_case(name, rc_scale, tone_hz=None, side=None):
+    """A tone at a fixed frequency, 50 kHz above the landing code's oscillation (beat), or at an edge of its lock range."""
     @case(name)
     async def run(dut):
         frequency_of = bank(rc_scale)
@@ -688,9 +701,13 @@ def tone_case(name, rc_scale, tone_hz):
         quiet = Stage(dut, physical(frequency_of))
         quiet_taken = await calibrate(dut, quiet)
         quiet.stop()
-        frequency = frequency_of(expected) + 50e3 if tone_hz is None else tone_hz
-        tone = stimulus.Tone(frequency, QUIET_INPUT_PEAK_MV * STAGE_GAIN, phase=0.3)
-        stage = Stage(dut, physical(frequency_of, tone=tone))
+        if side is not None:
+            frequency = pulling.edge(QUIET_INPUT_PEAK_MV, expected, side, rc_scale=rc_scale).tone_hz
+        else:
+            frequency = frequency_of(expected) + 50e3 if tone_hz is None else tone_hz
+        amplitude = QUIET_INPUT_PEAK_MV * pulling.input_gain(frequency, expected, rc_scale=rc_scale)
+        tone = stimulus.Tone(frequency, amplitude, phase=0.3)
+        stage = Stage(dut, physical(frequency_of, tone=tone, lock_of=lock_ranges(rc_scale, frequency)))
         taken = await calibrate(dut, stage)
         stage.stop()
         problems = []
@@ -706,6 +723,8 @@ for tone_rc in TONE_RC:
     for tone_frequency in (7.5e6, 10e6, 12.5e6, None):
         label = "beat" if tone_frequency is None else f"{tone_frequency / 1e6:g}mhz"
         tone_case(f"tone_rc{tone_rc:g}_{label}", tone_rc, tone_frequency)
+    for tone_side, label in ((1, "above"), (-1, "below")):
+        tone_case(f"tone_rc{tone_rc:g}_lock_edge_{label}", tone_rc, side=tone_side)
 
 
 # ---------------------------------------------------------------------------

@@ -342,12 +342,48 @@ The logic's parameters and limits are given below.
      - 512 cycles
      -
 
-Over a +-20% spread of the RC products, with the ratio off by +-0.3% and
-the model off by +-0.2% in both signs, the model's calibration takes at
-most 41.85 us and lands within -1.68% of 10 MHz (calibration testbench,
-model, every corner). The input must be quiet while cal is high: the logic
-testbench holds its landings with a tone of 4 mV peak differential at the
-pins, which stands as a provisional limit until the model gives one.
+Over a +-20% spread of the RC products, with the ratio off by +-0.3%, the
+model off by +-0.2% and an input tone at the quiet-input limit below
+pulling the count, each in both signs, the model's calibration takes at
+most 41.92 us and lands within -1.84% of 10 MHz (calibration testbench,
+model, every corner). Without the tone it lands within -1.68%.
+
+The input must be quiet while cal is high, within 0.5 mV peak differential
+at the pins at any frequency. A tone near the oscillation pulls it
+(injection locking, Adler's equation). A tone of amplitude V_inj at the
+output against the oscillation's V_osc locks the oscillator within
+f_osc / (2Q) x V_inj / V_osc of its own frequency, where Q is the loop's
+effective Q from its phase slope at the oscillation, and outside that range
+the instantaneous frequency stays within the same bound. The count is
+therefore pulled furthest by a tone at an edge of the lock range. V_inj is
+the stage gain at the tone's frequency times the input, V_osc is taken at
+146 mV, the lowest settled amplitude over the corners, and the model takes
+Q from the feedback path's phase slope (model/pulling.py). Code 31 is
+pulled most, since its stage gain is the highest and its loop Q the
+lowest. The limit is set by the 0.32% of the +-2% landing window that the
+quiet calibration leaves. The largest tone whose pull fits in that margin
+lies near 1 mV, and the limit is rounded down to half of it. The figures
+are given below (calibration testbench, model, every corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Quiet-input limit, peak differential at the pins
+     - 0.5 mV
+   * - Loop Q at the oscillation, code 31, nominal RC product
+     - 1.887 to 2.051
+   * - Largest pull of the count by a tone at the limit
+     - 0.164% to 0.169%
+   * - Largest tone whose pull stays within the window left
+     - 0.957 to 0.985 mV
+
+The logic testbench holds its landings with a tone at the limit at 7.5, 10
+and 12.5 MHz, 50 kHz above the landing code's oscillation and at both
+edges of its lock range, with the oscillation's phase pulled by Adler's
+equation (``python3 benches/logic.py``, RTL in Icarus).
 
 
 5. Power-down and wake-up
@@ -438,10 +474,6 @@ The items below stand in signoff/pending with their figures and reasons.
    * - Settled oscillation ratio
      - 0.93216 at fast_cold, code 0, and 0.93846 at fast_hot, code 31,
        against 0.93244 to 0.93806 (R +- 0.3%)
-   * - Input allowed while cal is high
-     - Not yet given by the model; the logic testbench takes 4 mV peak
-       differential at the pins as a provisional limit, so the input must
-       be quiet during calibration
    * - Eight-phase record
      - 38.17% of full scale at exactly 10 MHz against 36.4% from the
        stage testbench's walking tone, 1.8 points apart against 1

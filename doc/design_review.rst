@@ -134,9 +134,15 @@ its case stands in signoff/pending.
      - An input tone during calibration can pull the oscillator and spoil
        the held code.
      - medium
-     - The input must be quiet while cal is high; the limit is not yet
-       simulated.
-     - Open: calibration logic and model, not built yet.
+     - The input must be quiet while cal is high, within 0.5 mV peak
+       differential at the pins. The model's lock range (model/pulling.py),
+       from the loop's phase slope, the stage gain and a 146 mV
+       oscillation, pulls the count by at most 0.169% at that limit, about
+       half of the 0.32% that the quiet landing window leaves.
+     - calibration testbench at every corner, whose sweep counts a tone at
+       the limit pulling in both signs (calibration.error_pct, -1.84%
+       worst); the logic testbench's tone cases, with the oscillation
+       pulled by Adler's equation; tests/test_pulling.py.
    * - 14
      - The OTA's budget left out the next stage's lattice, about 37 ohm a
        side at the planned impedance.

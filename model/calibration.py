@@ -144,37 +144,49 @@ def edges(landing_of, spread=SPREAD, tolerance=1e-7):
     return found
 
 
-def sweep(peak_of, ratio, target, spread=SPREAD):
+def sweep(peak_of, ratio, target, spread=SPREAD, pull_of=None):
     """Worst calibration time and landing error over the RC spread.
 
     peak_of(code, rc) is the model's stage peak in Hz. The oscillation that
     is counted is the ratio, off by RATIO_ERROR in either sign, times that
     peak, and the landing error is taken on the peak off by MODEL_ERROR in
-    either sign. The RC points on both sides of each change of landing code
-    next to the lowest and the highest code landed on are added.
-    Returns a dict with the worst time and error and where they fell.
+    either sign. pull_of(code, rc), where given, is the relative pull of an
+    input tone, and the count is pulled by it in either sign as well. The RC
+    points on both sides of each change of landing code next to the lowest
+    and the highest code landed on are added.
+    Returns a dict with the worst time and error and where they fell, and
+    the worst error without the tone.
     """
     peak_of = PeakTable(peak_of, spread)
-    cases = [(ratio_sign * RATIO_ERROR, model_sign * MODEL_ERROR)
-             for ratio_sign in (0, 1, -1) for model_sign in (0, 1, -1)]
+    pull_of = PeakTable(pull_of, spread) if pull_of else None
+    tones = (0, 1, -1) if pull_of else (0,)
+    cases = [(ratio_sign * RATIO_ERROR, model_sign * MODEL_ERROR, tone)
+             for ratio_sign in (0, 1, -1) for model_sign in (0, 1, -1) for tone in tones]
 
-    def land(rc, ratio_error=0.0):
-        return search(lambda code: ratio * (1 + ratio_error) * peak_of(code, rc), target)
+    def land(rc, ratio_error=0.0, tone=0):
+        def counted(code):
+            pulled = 1 + tone * pull_of(code, rc) if tone else 1.0
+            return ratio * (1 + ratio_error) * peak_of(code, rc) * pulled
+
+        return search(counted, target)
 
     points = spread_points(spread)
     extra = []
-    for ratio_error, _ in cases:
-        extra += edges(lambda rc: land(rc, ratio_error).code, spread)
-    worst = {"time_s": 0.0, "error": 0.0}
+    for ratio_error, tone in sorted({(ratio_error, tone) for ratio_error, _, tone in cases}):
+        extra += edges(lambda rc: land(rc, ratio_error, tone).code, spread)
+    worst = {"time_s": 0.0, "error": 0.0, "quiet_error": 0.0}
     low_error, high_error = math.inf, -math.inf
     for rc in points + extra:
-        for ratio_error, model_error in cases:
-            landing = land(rc, ratio_error)
+        for ratio_error, model_error, tone in cases:
+            landing = land(rc, ratio_error, tone)
             error = peak_of(landing.code, rc) * (1 + model_error) / 10e6 - 1
             low_error, high_error = min(low_error, error), max(high_error, error)
             if landing.time_s > worst["time_s"]:
-                worst.update(time_s=landing.time_s, time_rc=rc, time_case=(ratio_error, model_error))
+                worst.update(time_s=landing.time_s, time_rc=rc, time_case=(ratio_error, model_error, tone))
             if abs(error) > abs(worst["error"]):
-                worst.update(error=error, error_rc=rc, error_code=landing.code, error_case=(ratio_error, model_error))
+                worst.update(error=error, error_rc=rc, error_code=landing.code,
+                             error_case=(ratio_error, model_error, tone))
+            if not tone and abs(error) > abs(worst["quiet_error"]):
+                worst["quiet_error"] = error
     worst.update(window=(low_error, high_error), points=len(points) + len(extra))
     return worst

@@ -89,3 +89,59 @@ def test_garbled_inputs_fail():
     oscillation.advance(50.0, 16, running=True)
     with pytest.raises(stimulus.StimulusError, match="back"):
         oscillation.advance(40.0, 16, running=True)
+
+
+# ---------------------------------------------------------------------------
+# Pulling by a tone
+# ---------------------------------------------------------------------------
+
+def average_frequency(oscillation, span_ns, step_ns=12.5):
+    """Cycles per second over span_ns of running oscillation, from phase steps shorter than half a period."""
+    oscillation.kick()
+    start, total = oscillation.time_ns, 0.0
+    for step in range(1, round(span_ns / step_ns) + 1):
+        before = oscillation.phase
+        oscillation.advance(start + step * step_ns, 16, running=True)
+        total += (oscillation.phase - before) % 1.0
+    return total / (span_ns * 1e-9)
+
+
+def pulled(free_hz, tone_hz, lock_hz):
+    return settled(free_hz, tone=stimulus.Tone(tone_hz, 0.0), lock_of=lambda code: lock_hz)
+
+
+def test_tone_inside_the_lock_range_takes_the_oscillation():
+    oscillation = pulled(10e6, 10.2e6, 300e3)
+    average_frequency(oscillation, 5000.0)
+    assert average_frequency(oscillation, 20000.0) == pytest.approx(10.2e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("tone_hz, counted_hz", [(10.5e6, 10.1e6), (9.5e6, 9.9e6)])
+def test_tone_outside_the_lock_range_beats(tone_hz, counted_hz):
+    # 500 kHz off with 300 kHz of lock range beats at 400 kHz: 20 beats in 50 us
+    assert average_frequency(pulled(10e6, tone_hz, 300e3), 50000.0) == pytest.approx(counted_hz, rel=2e-4)
+
+
+def test_locked_tone_sets_the_count():
+    free = 10.15e6
+    assert stimulus.count(stimulus.sample(settled(free), 16, 1200), skip=1) == 252
+    locked = pulled(free, stimulus.frequency_for_count(250), 200e3)
+    assert stimulus.count(stimulus.sample(locked, 16, 1200), skip=20) == 250
+
+
+def test_no_pull_without_a_lock_range_or_out_of_cal():
+    assert average_frequency(pulled(10e6, 10.2e6, 0.0), 10000.0) == pytest.approx(10e6, rel=1e-6)
+    oscillation = pulled(10e6, 10.2e6, 300e3)
+    oscillation.advance(1000.0, 16, running=False)
+    assert oscillation.phase == pytest.approx((0.1234 + 10e6 * 1e-6) % 1.0)
+
+
+@pytest.mark.parametrize("bad", [-1.0, float("nan"), float("inf")])
+def test_garbled_lock_range_fails(bad):
+    with pytest.raises(stimulus.StimulusError, match="lock range"):
+        pulled(10e6, 10.2e6, bad).advance(10.0, 16, running=True)
+
+
+def test_lock_range_without_a_tone_fails():
+    with pytest.raises(stimulus.StimulusError, match="without a tone"):
+        stimulus.Oscillation(lambda code: 10e6, lock_of=lambda code: 1e3)

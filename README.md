@@ -54,12 +54,12 @@ calibration sequence and the curves.
 | settled oscillation over the stage's peak, codes 0, 16 and 31 | R +- 0.3% (0.93244 to 0.93806) | 0.93398 to 0.93585 | 0.93216 (fast_cold) to 0.93846 (fast_hot), not met | extracted core | oscillation_ratio |
 | settled oscillation amplitude, peak differential | 130 to 170 mV | 147.9 to 148.6 mV | 146.2 to 151.9 mV | extracted core | oscillation_ratio |
 | calibration loop gain at its zero-phase crossing | at least 1.5 | 6.14 to 6.17 | 4.08 at fast_hot | extracted core | oscillation_ratio |
-| calibration time over a +-20% RC spread | 50 us | 41.69 us | 41.85 us at slow_hot | model | calibration |
-| calibration landing error over a +-20% RC spread | +-2% | -1.68% | -1.68% | model | calibration |
+| calibration time over a +-20% RC spread, 0.5 mV input tone included | 50 us | 41.69 us | 41.92 us at slow_hot (`signoff sim signoff/hatvane.toml calibration`, every corner) | model | calibration |
+| calibration landing error over a +-20% RC spread, 0.5 mV input tone included | +-2% | -1.84% | -1.84% at fast_cold (`signoff sim signoff/hatvane.toml calibration`, every corner) | model | calibration |
 | model against transistors, stage gain at 10 MHz | 0.5 dB | 0.069 dB | 0.079 dB at slow_cold | model, extracted core | model |
 | model's stage peak against the transistors', codes 0, 16, 31 | +-0.2% | -0.040% | -0.094% at fast_hot | model, extracted core | model |
-| logic testbench, failed checks of 171 cases | 0 | 0 | | RTL in Icarus | logic |
-| unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic |
+| logic testbench, failed checks of 177 cases (`python3 benches/logic.py`) | 0 | 0 | | RTL in Icarus | logic |
+| unknown outputs after reset (`python3 benches/logic.py`) | 0 | 0 | | RTL in Icarus | logic |
 | setup and hold slack, slow and fast corners, 5% derate | at least 0 | 18.32 ns, 0.092 ns | | routed logic | flow |
 | router violations | 0 | 0 | | routed logic | flow |
 | core's differential loop margin, extracted core alone | 45 deg | | 50.8 deg at fast_cold (`signoff sim signoff/resonator.toml core_loop --corner fast_cold`) | layout | core_loop |
