@@ -234,7 +234,7 @@ and the other blocks as schematics, from the whole check of this revision
      - oscillation_ratio, extracted core
    * - Settled oscillation amplitude, peak differential
      - 130 to 170
-     - 146.2
+     - 143.7
      - 147.9
      - 151.9
      - mV
@@ -243,14 +243,14 @@ and the other blocks as schematics, from the whole check of this revision
      - 50
      -
      - 41.69
-     - 41.85
+     - 41.92
      - us
      - calibration, model
-   * - Calibration landing error, +-20% RC spread
+   * - Calibration landing error, +-20% RC spread, 0.5 mV input tone
      - +-2
-     - -1.68
-     - -1.68
-     - -1.68
+     - -1.84
+     - -1.84
+     - -1.84
      - %
      - calibration, model
    * - Model against transistors, stage gain at 10 MHz
@@ -263,8 +263,9 @@ and the other blocks as schematics, from the whole check of this revision
 
 The settled oscillation ratio misses its window at fast_cold (code 0) and
 fast_hot (code 31), and the noise misses its 70 uVrms stretch limit at
-slow_hot and fast_hot. The oscillation figures have no value at slow_cold,
-where the ratio testbench's loop deck found no operating point with cal
+slow_hot and fast_hot. The oscillation figures at slow_cold come from
+`signoff sim signoff/hatvane.toml oscillation_ratio --corner slow_cold`,
+where the whole check's loop deck had found no operating point with cal
 high. The wake-up figures come from the whole check before the output
 shorting pair of power-down was widened; after it, slow_cold gave 325.3 ns
 (`signoff sim signoff/hatvane.toml wakeup --corner slow_cold`), where the
@@ -357,7 +358,8 @@ effective Q from its phase slope at the oscillation, and outside that range
 the instantaneous frequency stays within the same bound. The count is
 therefore pulled furthest by a tone at an edge of the lock range. V_inj is
 the stage gain at the tone's frequency times the input, V_osc is taken at
-146 mV, the lowest settled amplitude over the corners, and the model takes
+143.7 mV, the lowest settled amplitude over the corners (slow_cold, code
+16), and the model takes
 Q from the feedback path's phase slope (model/pulling.py). Code 31 is
 pulled most, since its stage gain is the highest and its loop Q the
 lowest. The limit is set by the 0.32% of the +-2% landing window that the
@@ -376,9 +378,9 @@ are given below (calibration testbench, model, every corner).
    * - Loop Q at the oscillation, code 31, nominal RC product
      - 1.887 to 2.051
    * - Largest pull of the count by a tone at the limit
-     - 0.164% to 0.169%
+     - 0.167% to 0.172%
    * - Largest tone whose pull stays within the window left
-     - 0.957 to 0.985 mV
+     - 0.942 to 0.970 mV
 
 The logic testbench holds its landings with a tone at the limit at 7.5, 10
 and 12.5 MHz, 50 kHz above the landing code's oscillation and at both
@@ -485,5 +487,11 @@ The items below stand in signoff/pending with their figures and reasons.
    * - Model's noise
      - The OTA's input noise density is a given figure, not measured by a
        block testbench
+   * - Lattice phase at the searched code
+     - +1.10 deg at fast_hot and +1.62 deg at fast_hot at 1.14 V against a
+       0.8 deg block target
+   * - Ladder tap error, crossed corner
+     - 2.13 mV at fast MOS with slow passives at 85 C against a 2 mV block
+       target
    * - CPU time of the whole check
      - Over its 180 CPU-minute budget (README, section 3)

@@ -525,8 +525,14 @@ are from schematic simulations at the typical corner unless stated.
      - Its loop deck found no operating point with cal high at code 0: gmin
        stepping, source stepping and the transient operating point failed,
        at reltol 1e-4 too.
-     - Open; the cal-high operating point is to be seeded from a settled
-       state, as the cal-low one is.
+     - The 0 V source from each output to its transconductor gate was the
+       cause: seeded from a settled cal-high transient the operating point
+       still failed, while a B-source or a 1 mohm resistor in its place
+       converged in seconds. A 1 mohm resistor now sits in series with each
+       source (measure/loop.py). slow_cold then gave ratios of 0.9351 to
+       0.93607, 143.7 to 144.7 mV and loop gains of 8.32 to 8.36
+       (`signoff sim signoff/hatvane.toml oscillation_ratio --corner
+       slow_cold`, extracted core).
 
 8. Flash and DAC reset, taken back out
 --------------------------------------

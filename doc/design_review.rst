@@ -136,8 +136,8 @@ its case stands in signoff/pending.
      - medium
      - The input must be quiet while cal is high, within 0.5 mV peak
        differential at the pins. The model's lock range (model/pulling.py),
-       from the loop's phase slope, the stage gain and a 146 mV
-       oscillation, pulls the count by at most 0.169% at that limit, about
+       from the loop's phase slope, the stage gain and a 143.7 mV
+       oscillation, pulls the count by at most 0.172% at that limit, about
        half of the 0.32% that the quiet landing window leaves.
      - calibration testbench at every corner, whose sweep counts a tone at
        the limit pulling in both signs (calibration.error_pct, -1.84%

@@ -20,7 +20,12 @@ from .ngspice import SimulationError, without
 from .spectrum import ReadingError
 
 GATES = {"outp": "gatep", "outn": "gaten"}
-SOURCES = ("vloopp gatep outp dc 0 ac 0", "vloopn gaten outn dc 0 ac 0 180")
+# A 0 V source straight from an output to its gate stopped the operating
+# point with cal high at slow_cold, code 0, on the extracted core (gmin and
+# source stepping both failed, even from a settled seed); 1 mohm in series
+# lets it converge and is nothing beside the gates' impedance.
+SOURCES = ("vloopp gatep loopp dc 0 ac 0", "rloopp loopp outp 1m",
+           "vloopn gaten loopn dc 0 ac 0 180", "rloopn loopn outn 1m")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 

@@ -29,7 +29,7 @@ from . import oscillation, stage
 from . import parameters as known
 
 # lowest settled amplitude over the corners, mV peak differential at outp/outn
-OSCILLATION_MV = 146.0
+OSCILLATION_MV = 143.7
 
 # largest input tone while cal is high, mV peak differential at the pins
 QUIET_INPUT_LIMIT_MV = 0.5

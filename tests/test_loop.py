@@ -34,7 +34,8 @@ def test_opened_moves_the_gates_and_ties_the_enables():
     assert "xman an gatep ta vss" in text
     assert "xr2p   vgp   outn" in text
     assert "xinvb  cal_a  cal_ab" in text
-    assert "vloopp gatep outp dc 0 ac 0" in text
+    assert "vloopp gatep loopp dc 0 ac 0" in text
+    assert "rloopp loopp outp 1m" in text
     assert text.count(".subckt resonator ") == 1
     assert ".subckt other a b" in text
 

@@ -68,7 +68,7 @@ def test_edges_lie_one_lock_range_from_the_oscillation():
     slope = pulling.loop_phase_slope_s(free, 16)
     injected = pulling.input_gain(above.tone_hz, 16)
     assert above.lock_hz == pytest.approx(pulling.lock_range_hz(injected, pulling.OSCILLATION_MV, slope), rel=1e-6)
-    # gain about 1.87 against 146 mV with Q about 2: about 0.33% a millivolt
+    # gain about 1.87 against 144 mV with Q about 2: about 0.33% a millivolt
     assert 0.0030 < above.relative < 0.0036
 
 

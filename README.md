@@ -52,7 +52,7 @@ calibration sequence and the curves.
 | common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 69.2 deg | 52.0 deg at fast_cold | extracted core | stability |
 | calibration oscillator start-up, worse of codes 0 and 31 | 2000 ns | 281.8 ns | 434.6 ns at slow_hot | extracted core | oscillation |
 | settled oscillation over the stage's peak, codes 0, 16 and 31 | R +- 0.3% (0.93244 to 0.93806) | 0.93398 to 0.93585 | 0.93216 (fast_cold) to 0.93846 (fast_hot), not met | extracted core | oscillation_ratio |
-| settled oscillation amplitude, peak differential | 130 to 170 mV | 147.9 to 148.6 mV | 146.2 to 151.9 mV | extracted core | oscillation_ratio |
+| settled oscillation amplitude, peak differential | 130 to 170 mV | 147.9 to 148.6 mV | 143.7 (slow_cold) to 151.9 mV | extracted core | oscillation_ratio |
 | calibration loop gain at its zero-phase crossing | at least 1.5 | 6.14 to 6.17 | 4.08 at fast_hot | extracted core | oscillation_ratio |
 | calibration time over a +-20% RC spread, 0.5 mV input tone included | 50 us | 41.69 us | 41.92 us at slow_hot (`signoff sim signoff/hatvane.toml calibration`, every corner) | model | calibration |
 | calibration landing error over a +-20% RC spread, 0.5 mV input tone included | +-2% | -1.84% | -1.84% at fast_cold (`signoff sim signoff/hatvane.toml calibration`, every corner) | model | calibration |
@@ -80,10 +80,12 @@ The output shorting pair of power-down was then made four times wider
 slow_cold` gave 325.3 ns with 3.95 to 4.14% before the releases
 (extracted core). The other corners were not run again after that change.
 
-At slow_cold the oscillation_ratio testbench gave no figure: its loop deck
-found no operating point with cal high at code 0 on the extracted core, so
-the ratio, amplitude and loop-gain rows have no value there
-(signoff/pending).
+At slow_cold the oscillation_ratio testbench gave no figure in that check:
+its loop deck found no operating point with cal high at code 0. With 1 mohm
+in series with each loop-breaking source it gave ratios of 0.9351 to
+0.93607, amplitudes of 143.7 to 144.7 mV and loop gains of 8.32 to 8.36
+there (`signoff sim signoff/hatvane.toml oscillation_ratio --corner
+slow_cold`, extracted core).
 
 The settled ratio misses its window at fast_cold, code 0, and at fast_hot,
 code 31, by 0.03 and 0.04% (signoff/pending). R, 0.93525, was measured on
