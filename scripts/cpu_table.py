@@ -5,7 +5,8 @@
 """Prints the CPU time of every testbench of one or more signoff runs.
 
 A command testbench prints simulation_cpu_s, the CPU seconds of every
-simulation that it waited for, as the last line of its command.log. A deck
+simulation that it waited for, as the last line of its command.log; the flow
+testbench prints flow_cpu_s, the CPU seconds of its make run. A deck
 testbench's figure is its elapsed time: the ngspice log's own total where it
 prints one, or else the time from signoff's command file (run.log.cmd,
 written as the run starts) to its log (run.log, written as it ends). For a
@@ -19,7 +20,7 @@ import pathlib
 import re
 import sys
 
-COMMAND = re.compile(r"^simulation_cpu_s = ([0-9.]+)\s*$", re.M)
+COMMAND = re.compile(r"^(?:simulation|flow)_cpu_s = ([0-9.]+)\s*$", re.M)
 DECK = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)\s*$", re.M)
 
 
@@ -33,7 +34,7 @@ def run_seconds(folder):
     if command.exists():
         found = COMMAND.findall(command.read_text(errors="replace"))
         if not found:
-            raise TableError(f"{command}: no simulation_cpu_s line")
+            raise TableError(f"{command}: no simulation_cpu_s or flow_cpu_s line")
         return float(found[-1])
     seconds = [float(value) for log in sorted(folder.glob("*.log")) for value in DECK.findall(log.read_text(errors="replace"))]
     if seconds:

@@ -39,6 +39,16 @@ def test_the_last_cpu_line_of_a_command_counts(tmp_path):
     assert cpu_table.run_seconds(folder) == 60.0
 
 
+def test_the_flow_counts_its_make_run(tmp_path):
+    folder = tmp_path / "flow"
+    folder.mkdir()
+    (folder / "command.log").write_text("setup_slack_ns = 18.3\nflow_cpu_s = 264.0\n")
+    assert cpu_table.run_seconds(folder) == 264.0
+    (folder / "command.log").write_text("setup_slack_ns = 18.3\nflow_seconds = 264.0\n")
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.run_seconds(folder)
+
+
 def test_a_run_without_its_figure_fails(tmp_path):
     run = make_run(tmp_path / "hatvane")
     (run / "spec" / "stage" / "typical" / "command.log").write_text("stage: ngspice failed\n")
