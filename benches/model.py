@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from measure import bench, calibrate, ngspice, search, spectrum  # noqa: E402
-from model import oscillation, stage  # noqa: E402
+from model import noise, oscillation, stage  # noqa: E402
 
 CODES = (0, 16, 31)
 
@@ -44,6 +44,15 @@ def compare():
         f"transistor_gain_10mhz = {transistor_gain:.5f}",
         f"model_gain_10mhz = {model_gain:.5f}",
         f"gain_error_db = {abs(20 * math.log10(model_gain / transistor_gain)):.4f}",
+    ]
+
+    # model noise at the searched code
+    total, shares = noise.input_referred(code, parameters=parameters)
+    lines += [
+        "* model noise: resistors at the corner's temperature, OTA density from the block run's .noise of the core",
+        f"model_ota_density_nv_10mhz = {parameters.ota_density([search.CENTRE_HZ])[0] * 1e9:.4f}",
+        f"model_noise_uvrms = {total:.3f}",
+        f"model_ota_noise_uvrms = {shares['ota']:.3f}",
     ]
     return lines
 

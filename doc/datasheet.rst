@@ -271,6 +271,42 @@ shorting pair of power-down was widened; after it, slow_cold gave 325.3 ns
 (`signoff sim signoff/hatvane.toml wakeup --corner slow_cold`), where the
 whole check had declared it void.
 
+The model's noise takes the OTA's differential input noise density from
+the same block run as its other parameters (measure/blocks.py), a .noise
+analysis of the resonator core alone at code 16. Each G node sees the C2
+bank to A, which is held at its DC level, and a noiseless copy of R2, and
+the core's outputs carry no load beyond the C1 bank. The table below
+compares the model at typical on the extracted core's block parameters,
+code 13 (``signoff sim signoff/hatvane.toml model --corner typical``), with
+the transistor stage's .noise estimate on the extracted core at the same
+code (``signoff sim signoff/hatvane.toml noise --corner typical``). Both
+are printed figures without a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure, 7.5 to 12.5 MHz, typical
+     - Model
+     - Transistors
+     - Unit
+   * - OTA input noise density at 10 MHz
+     - 2.40
+     -
+     - nV/rtHz
+   * - Input-referred noise
+     - 68.96
+     - 65.49
+     - uVrms
+   * - OTA's part of the input-referred noise
+     - 51.51
+     - 45.03
+     - uVrms
+
+The model puts the OTA's part 14% above the transistor stage's, where it
+is 47.28% of the output noise power, and the whole 5% above. The density
+falls from 2.44 nV/rtHz at 7.5 MHz to 2.34 nV/rtHz at 12.5 MHz.
+
 4. Calibration
 --------------
 
@@ -484,9 +520,6 @@ The items below stand in signoff/pending with their figures and reasons.
        target; the model puts the 99.87% peak residue at 47.4 to 55.9%
    * - Noise stretch limit
      - 78.7 uVrms at slow_hot and 72.4 at fast_hot against 70
-   * - Model's noise
-     - The OTA's input noise density is a given figure, not measured by a
-       block testbench
    * - Lattice phase at the searched code
      - +1.10 deg at fast_hot and +1.62 deg at fast_hot at 1.14 V against a
        0.8 deg block target

@@ -10,10 +10,12 @@ because its bits are parallel branches whose admittances add. The OTA's gain
 is taken from the resonator block itself, fed from a stand-in of X and
 loaded by the next stage, so that its output sees the load it has in the
 stage. The same run gives the resonator's node voltages, from which the
-model takes what loads A and G beyond its own elements.
+model takes what loads A and G beyond its own elements, and the OTA's input
+noise density over the band.
 """
 
 import math
+import re
 
 import numpy
 
@@ -26,6 +28,9 @@ FREQUENCY = 10e6
 SWEEP = (1e4, 400e6, 100)
 GAIN_CODES = (0, 16, 31)
 BIT_CODES = (0, 1, 2, 4, 8, 16)
+NOISE_BAND = (7.5e6, 12.5e6, 51)
+NOISE_CODE = 16
+CELSIUS = 27.0
 
 
 # ---------------------------------------------------------------------------
@@ -171,7 +176,52 @@ def _resonator_lines():
     return lines + [".options gminsteps=0"]
 
 
-def control(ports):
+def _ota_noise_lines():
+    """The resonator core alone at NOISE_CODE, for the OTA's input noise.
+
+    Each G node sees the source that it has in the stage: the C2 bank to A,
+    which is held at its DC level, and R2, here a noiseless conductance that
+    the control section sets to the R2 two-port's reading. The loop is
+    closed at DC only, from each output to the opposite G through 1 kH, and
+    the bias current is ideal, so that every noise source left is the core's
+    own.
+    """
+    levels = " ".join("high" if on else "0" for on in testbench.bits(NOISE_CODE))
+    return [
+        "vnoise      noise_sp   0          dc 0 ac 0.5",
+        "enoise      noise_sn   0          noise_sp 0 -1",
+        "cnoise_p    noise_sp   noise_rp   1",
+        "cnoise_n    noise_sn   noise_rn   1",
+        "gnoise_r2p  noise_gp   noise_rp   noise_gp noise_rp 2e-4",
+        "gnoise_r2n  noise_gn   noise_rn   noise_gn noise_rn 2e-4",
+        "lnoise_p    noise_outn noise_gp   1e3",
+        "lnoise_n    noise_outp noise_gn   1e3",
+        "vnoise_ap   noise_ap   0          0.49",
+        "vnoise_an   noise_an   0          0.49",
+        "vnoise_cm   noise_vcm  0          0.6",
+        "inoise_ibn  noise_ibn  0          20u",
+        f"xnoise  noise_gp noise_gn noise_ap noise_an noise_outp noise_outn {levels} noise_vcm noise_ibn pd vdd 0  resonator_core",
+        ".nodeset v(noise_outp)=0.65 v(noise_outn)=0.65 v(noise_gp)=0.65 v(noise_gn)=0.65 v(xnoise.cmc)=0.36",
+    ]
+
+
+def _ota_noise_control(r2):
+    """Control lines of the OTA noise run, after the two-ports are read; r2 names R2's measurement."""
+    start, stop, points = NOISE_BAND
+    return [
+        "let ota_noise_gain = (v(noise_outp)-v(noise_outn))/(v(noise_gp)-v(noise_gn))",
+        "wrdata blocks_ota_noise_gain.txt ota_noise_gain",
+        f"let noise_r2 = -(y_{r2}_r_a_re + y_{r2}_f_b_re)/2",
+        "print noise_r2",
+        "alter gnoise_r2p gain = noise_r2",
+        "alter gnoise_r2n gain = noise_r2",
+        f"noise v(noise_outp,noise_outn) vnoise lin {points} {start:.6g} {stop:.6g}",
+        "setplot noise1",
+        "wrdata blocks_ota_noise.txt onoise_spectrum",
+    ]
+
+
+def control(ports, r2="r2"):
     start, stop, points = SWEEP
     index = int(round(math.log10(FREQUENCY / start) * points))
     lines = ["set numdgt=12", "op", f"ac dec {points} {start:.6g} {stop:.6g}"]
@@ -193,6 +243,7 @@ def control(ports):
                 lines += [f"let {vector} = -i(v{end}_{name}_{side})[{index}]",
                           f"let {vector}_re = real({vector})", f"let {vector}_im = imag({vector})",
                           f"print {vector}_re {vector}_im"]
+    lines += _ota_noise_control(r2)
     lines += ["let settled = 1", "print settled"]
     return "\n".join(lines)
 
@@ -207,7 +258,7 @@ def distinct(ports):
 
 def deck(text):
     ports, _, subcircuits = reading(text)
-    ports, _ = distinct(ports)
+    ports, aliases = distinct(ports)
     models = ngspice._flatten(ngspice.ROOT / "benches" / "bench_models.sp", set())
     return "\n".join([
         "model parameters from block simulations",
@@ -217,8 +268,9 @@ def deck(text):
         models,
         *_two_port_lines(ports),
         *_resonator_lines(),
+        *_ota_noise_lines(),
         ".control",
-        control(ports),
+        control(ports, aliases["r2"]),
         ".endc",
         ".end",
     ])
@@ -259,6 +311,36 @@ def nodes(place, code):
     return found
 
 
+def ota_noise(noise_path, gain_path):
+    """The OTA's differential input noise, V/rtHz over the band, from the core's output noise and gain.
+
+    The gain is read on the decade sweep and interpolated to the noise
+    sweep's frequencies, which lie inside it.
+    """
+    output = spectrum.read_table(noise_path, 2)
+    gain = spectrum.read_table(gain_path, 3)
+    frequency = output[:, 0]
+    if numpy.any(numpy.diff(frequency) <= 0) or numpy.any(numpy.diff(gain[:, 0]) <= 0):
+        raise spectrum.ReadingError(f"{noise_path} or {gain_path}: frequencies do not rise")
+    if frequency[0] < gain[0, 0] or frequency[-1] > gain[-1, 0]:
+        raise spectrum.ReadingError(f"{gain_path}: the gain sweep does not cover {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    magnitude = numpy.interp(frequency, gain[:, 0], numpy.hypot(gain[:, 1], gain[:, 2]))
+    if numpy.any(magnitude <= 0) or numpy.any(output[:, 1] < 0):
+        raise spectrum.ReadingError(f"{noise_path}: a zero gain or a negative noise density")
+    return {"frequency": frequency.tolist(), "density": (output[:, 1] / magnitude).tolist()}
+
+
+def celsius(header):
+    """The temperature that a deck header sets, ngspice's 27 C where it sets none."""
+    found = re.findall(r"^\s*\.temp\s+(\S+)", header, re.I | re.M)
+    if not found:
+        return CELSIUS
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise ngspice.SimulationError(f"blocks: the header's .temp {found[-1]!r} is not a number") from None
+
+
 def measure(place=None, text=None, corner="typical"):
     """Model parameters of the corner under test, from one ngspice run."""
     place = place or ngspice.folder()
@@ -279,5 +361,7 @@ def measure(place=None, text=None, corner="typical"):
         if not all(numpy.isfinite(value) for part in port for value in part):
             raise ngspice.SimulationError(f"blocks: {name} reads a value that is not finite")
     ota = {code: ota_gain(place, code) for code in GAIN_CODES}
-    found = model_parameters.Parameters.from_blocks(found, wires, ota, corner=corner)
+    noise = ota_noise(place / "blocks_ota_noise.txt", place / "blocks_ota_noise_gain.txt")
+    found = model_parameters.Parameters.from_blocks(found, wires, ota, corner=corner, ota_noise=noise,
+                                                    kelvin=celsius(ngspice.header()) + 273.15)
     return found.with_extras({code: nodes(place, code) for code in GAIN_CODES})

@@ -5,8 +5,10 @@
 
 Each resistor adds a noise current of 4kT/R per hertz across its ends, each
 side's resistor on its own. The OTA adds its input-referred voltage noise at
-its input. Every source is taken to the output through the stage's network
-and referred to the pins by the stage's gain.
+its input, the density that the block run measured at the corner. Every
+source is taken to the output through the stage's network and referred to
+the pins by the stage's gain. The temperature is the corner's unless one is
+given.
 """
 
 import numpy
@@ -53,12 +55,10 @@ def _output_per_current(frequency, code, parameters, first, second, crossed):
     return -2 * half.solve()["out"]
 
 
-def group_densities(code, kelvin, ota_density, parameters=None, band=BAND):
-    """Input-referred noise density of each group, V^2/Hz over the band, by name.
-
-    ota_density is the OTA's differential input noise in V/rtHz.
-    """
+def group_densities(code, parameters=None, band=BAND, kelvin=None):
+    """Input-referred noise density of each group, V^2/Hz over the band, by name."""
     parameters = parameters or known.typical()
+    kelvin = parameters.kelvin if kelvin is None else kelvin
     start, stop, points = band
     frequency = numpy.linspace(start, stop, points)
     gain = numpy.abs(stage.gain(frequency, code, parameters))
@@ -80,7 +80,7 @@ def group_densities(code, kelvin, ota_density, parameters=None, band=BAND):
     # OTA input noise, differential at its input
     half = stage.circuit(frequency, code, parameters)
     half.drive("pin", 0.0)
-    found["ota"] = numpy.abs(_with_input_source(half)) ** 2 * ota_density**2 / gain**2
+    found["ota"] = numpy.abs(_with_input_source(half)) ** 2 * parameters.ota_density(frequency) ** 2 / gain**2
     return frequency, found
 
 
@@ -103,9 +103,9 @@ def _with_input_source(half):
     return -2 * voltages[:, half._at("out")]
 
 
-def input_referred(code, kelvin, ota_density, parameters=None, band=BAND):
+def input_referred(code, parameters=None, band=BAND, kelvin=None):
     """(total uVrms, uVrms of each group) over the band."""
-    frequency, found = group_densities(code, kelvin, ota_density, parameters, band)
+    frequency, found = group_densities(code, parameters, band, kelvin)
     shares = {group: integrate(frequency, density) * 1e6 for group, density in found.items()}
     total = integrate(frequency, sum(found.values())) * 1e6
     return total, shares

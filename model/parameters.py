@@ -6,7 +6,9 @@
 Each two-port is (series, shunt at its first end, shunt at its second end),
 each part a conductance in S and a capacitance in F, read at 10 MHz. The
 OTA's gain is a complex table over frequency at codes 0, 16 and 31, taken
-with its real load.
+with its real load. The OTA's differential input noise is a table in V/rtHz
+over the band, taken with the source that its input sees in the stage, and
+the corner's temperature comes with it.
 """
 
 import dataclasses
@@ -37,15 +39,22 @@ class Parameters:
     wires: dict
     ota: dict
     extras: dict = dataclasses.field(default_factory=dict)
+    ota_noise: dict = dataclasses.field(default_factory=dict)
+    kelvin: float = 300.15
 
     @classmethod
-    def from_blocks(cls, ports, wires, ota, corner="typical", extras=None):
+    def from_blocks(cls, ports, wires, ota, corner="typical", extras=None, ota_noise=None, kelvin=300.15):
         def tables(given):
             return {int(code): {key: list(map(float, values)) for key, values in table.items()}
                     for code, table in (given or {}).items()}
 
+        try:
+            noise = {key: list(map(float, values)) for key, values in (ota_noise or {}).items()}
+        except (TypeError, ValueError):
+            raise ParameterError(f"corner {corner}: the OTA noise table holds a value that is not a number") from None
         found = cls(corner, {name: [list(map(float, part)) for part in port] for name, port in ports.items()},
-                    {name: float(value) for name, value in wires.items()}, tables(ota), tables(extras))
+                    {name: float(value) for name, value in wires.items()}, tables(ota), tables(extras),
+                    noise, float(kelvin))
         found.check()
         return found
 
@@ -91,6 +100,14 @@ class Parameters:
             lengths = {len(table.get(key, ())) for key in ("frequency", "real", "imag")}
             if len(lengths) != 1 or lengths == {0} or numpy.any(numpy.diff(table["frequency"]) <= 0):
                 raise ParameterError(f"corner {self.corner}: OTA gain table of code {code} is garbled")
+        if self.ota_noise:
+            frequency = self.ota_noise.get("frequency", [])
+            density = self.ota_noise.get("density", [])
+            if (sorted(self.ota_noise) != ["density", "frequency"] or len(frequency) < 2 or len(density) != len(frequency)
+                    or numpy.any(numpy.diff(frequency) <= 0) or not all(math.isfinite(value) and value > 0 for value in density)):
+                raise ParameterError(f"corner {self.corner}: OTA noise table is garbled")
+        if not 150 < self.kelvin < 450:
+            raise ParameterError(f"corner {self.corner}: temperature {self.kelvin} K is not a corner's")
 
     # -----------------------------------------------------------------------
     # Element admittances
@@ -124,6 +141,17 @@ class Parameters:
         """OTA differential gain at a code, quadratic in code through the three codes simulated."""
         return _across_codes(self.ota, code, frequency, "real", "imag")
 
+    def ota_density(self, frequency):
+        """OTA differential input noise, V/rtHz, at the frequencies given."""
+        if not self.ota_noise:
+            raise ParameterError(f"corner {self.corner}: no OTA noise table")
+        frequency = numpy.asarray(frequency, float)
+        table = self.ota_noise["frequency"]
+        if frequency.min() < table[0] * (1 - 1e-9) or frequency.max() > table[-1] * (1 + 1e-9):
+            raise ParameterError(f"{frequency.min():.4g} to {frequency.max():.4g} Hz lies outside the OTA noise table "
+                                 f"from {table[0]:.4g} to {table[-1]:.4g} Hz")
+        return numpy.interp(frequency, table, self.ota_noise["density"])
+
     def extra(self, node, code, frequency):
         """Admittance at A or G that the biquad's elements leave unexplained (zero when not measured)."""
         if not self.extras:
@@ -143,7 +171,7 @@ class Parameters:
     def write(self, path, title):
         """A TOML file whose first lines are the given title lines."""
         lines = [f"# {line}" for line in title]
-        lines += ["", f'corner = "{self.corner}"', "", "[wires]"]
+        lines += ["", f'corner = "{self.corner}"', f"kelvin = {self.kelvin:.2f}", "", "[wires]"]
         lines += [f"{name:<16} = {value:.6e}" for name, value in self.wires.items()]
         lines += ["", "[ports]"]
         for name, port in self.ports.items():
@@ -154,6 +182,10 @@ class Parameters:
                 lines += ["", f'[{section}."{code}"]']
                 for key, values in table.items():
                     lines.append(f"{key:<9} = [" + ", ".join(f"{value:.8e}" for value in values) + "]")
+        if self.ota_noise:
+            lines += ["", "[ota_noise]"]
+            for key, values in self.ota_noise.items():
+                lines.append(f"{key:<9} = [" + ", ".join(f"{value:.8e}" for value in values) + "]")
         pathlib.Path(path).write_text("\n".join(lines) + "\n")
 
     @classmethod
@@ -165,7 +197,8 @@ class Parameters:
         except tomllib.TOMLDecodeError as error:
             raise ParameterError(f"{path}: {error}") from None
         try:
-            return cls.from_blocks(data["ports"], data["wires"], data["ota"], data["corner"], data.get("extras"))
+            return cls.from_blocks(data["ports"], data["wires"], data["ota"], data["corner"], data.get("extras"),
+                                   data["ota_noise"], data["kelvin"])
         except KeyError as error:
             raise ParameterError(f"{path}: no section {error}") from None
 

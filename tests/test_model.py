@@ -1,13 +1,14 @@
 # ============================================================================
 # test_model.py   known answers of the model's block equations
 # ============================================================================
+import dataclasses
 import math
 import pathlib
 
 import numpy
 import pytest
 
-from measure import blocks, netlist, ngspice
+from measure import blocks, netlist, ngspice, spectrum
 from model import biquad, calibration, dac, lattice, network, noise, oscillation, parameters, quantiser, record, residue, stage
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -169,13 +170,90 @@ def test_thermal_current_and_integral():
     assert noise.integrate([0, 1e6], [1e-12, 1e-12]) == pytest.approx(1e-3)
 
 
-def test_noise_grows_with_temperature_and_ota_density():
-    cold, _ = noise.input_referred(14, 253.15, ota_density=1e-9)
-    hot, shares = noise.input_referred(14, 358.15, ota_density=1e-9)
-    louder, _ = noise.input_referred(14, 358.15, ota_density=4e-9)
-    assert hot / cold == pytest.approx(math.sqrt(358.15 / 253.15), rel=0.05)
-    assert louder > hot
+def _with_ota_density(found, scale):
+    table = {"frequency": found.ota_noise["frequency"], "density": [scale * value for value in found.ota_noise["density"]]}
+    return dataclasses.replace(found, ota_noise=table)
+
+
+def test_noise_grows_with_temperature():
+    quiet = _with_ota_density(parameters.typical(), 1e-6)
+    cold, _ = noise.input_referred(14, quiet, kelvin=253.15)
+    hot, shares = noise.input_referred(14, quiet, kelvin=358.15)
+    assert hot / cold == pytest.approx(math.sqrt(358.15 / 253.15), rel=1e-3)
     assert set(shares) >= {"lattice_arms", "r1", "r2", "r3", "dac", "ota"}
+    assert noise.input_referred(14)[0] == pytest.approx(noise.input_referred(14, kelvin=300.15)[0])
+
+
+def test_ota_share_follows_the_measured_density():
+    typical = parameters.typical()
+    total, shares = noise.input_referred(14, typical)
+    louder_total, louder = noise.input_referred(14, _with_ota_density(typical, 2.0))
+    assert louder["ota"] == pytest.approx(2 * shares["ota"], rel=1e-9)
+    assert louder["r2"] == pytest.approx(shares["r2"], rel=1e-12)
+    assert louder_total**2 - total**2 == pytest.approx(3 * shares["ota"] ** 2, rel=1e-6)
+    assert total**2 == pytest.approx(sum(share**2 for share in shares.values()), rel=1e-9)
+
+
+def test_ota_density_from_blocks_tables(tmp_path):
+    frequency = numpy.linspace(7.5e6, 12.5e6, 11)
+    sweep = numpy.geomspace(1e6, 100e6, 201)
+    numpy.savetxt(tmp_path / "noise.txt", numpy.column_stack([frequency, 4e-8 * frequency / 1e7]))
+    numpy.savetxt(tmp_path / "gain.txt", numpy.column_stack([sweep, numpy.full_like(sweep, 12.0), numpy.full_like(sweep, -16.0)]))
+    found = blocks.ota_noise(tmp_path / "noise.txt", tmp_path / "gain.txt")
+    assert found["frequency"] == pytest.approx(frequency.tolist())
+    assert found["density"] == pytest.approx((2e-9 * frequency / 1e7).tolist(), rel=1e-9)
+
+    # gain rising with frequency, read between the sweep's points
+    numpy.savetxt(tmp_path / "noise.txt", numpy.column_stack([frequency, numpy.full_like(frequency, 4e-8)]))
+    numpy.savetxt(tmp_path / "gain.txt", numpy.column_stack([sweep, 20 * sweep / 1e7, numpy.zeros_like(sweep)]))
+    found = blocks.ota_noise(tmp_path / "noise.txt", tmp_path / "gain.txt")
+    assert found["density"] == pytest.approx((2e-9 * 1e7 / frequency).tolist(), rel=1e-9)
+
+    measured = dataclasses.replace(parameters.typical(), ota_noise=found)
+    assert measured.ota_density([10e6])[0] == pytest.approx(2e-9, rel=1e-9)
+    assert measured.ota_density([8.75e6])[0] == pytest.approx(1e-9 * (1e7 / 8.5e6 + 1e7 / 9e6), rel=1e-9)
+
+
+def test_missing_or_garbled_ota_noise_fails(tmp_path):
+    frequency = numpy.linspace(7.5e6, 12.5e6, 11)
+    sweep = numpy.geomspace(1e6, 100e6, 201)
+    gain = numpy.column_stack([sweep, numpy.full_like(sweep, 20.0), numpy.zeros_like(sweep)])
+    numpy.savetxt(tmp_path / "gain.txt", gain)
+    with pytest.raises(spectrum.ReadingError):
+        blocks.ota_noise(tmp_path / "missing.txt", tmp_path / "gain.txt")
+    (tmp_path / "noise.txt").write_text("7.5e6 1e-8\n1e7 nonsense\n")
+    with pytest.raises(spectrum.ReadingError):
+        blocks.ota_noise(tmp_path / "noise.txt", tmp_path / "gain.txt")
+    numpy.savetxt(tmp_path / "noise.txt", numpy.column_stack([frequency, numpy.full_like(frequency, 4e-8)]))
+    numpy.savetxt(tmp_path / "gain.txt", gain[gain[:, 0] < 10e6])
+    with pytest.raises(spectrum.ReadingError, match="cover"):
+        blocks.ota_noise(tmp_path / "noise.txt", tmp_path / "gain.txt")
+
+    typical = parameters.typical()
+    for table in ({"frequency": [7.5e6, 12.5e6], "density": [2e-9]},
+                  {"frequency": [7.5e6, 12.5e6], "density": [2e-9, -2e-9]},
+                  {"frequency": [12.5e6, 7.5e6], "density": [2e-9, 2e-9]},
+                  {"frequency": [7.5e6, 12.5e6], "density": [2e-9, "2e-9 V"]}):
+        with pytest.raises(parameters.ParameterError, match="OTA noise"):
+            parameters.Parameters.from_blocks(typical.ports, typical.wires, typical.ota, ota_noise=table)
+    bare = parameters.Parameters.from_blocks(typical.ports, typical.wires, typical.ota)
+    with pytest.raises(parameters.ParameterError, match="no OTA noise"):
+        noise.input_referred(14, bare)
+    narrow = dataclasses.replace(typical, ota_noise={"frequency": [8e6, 12e6], "density": [2e-9, 2e-9]})
+    with pytest.raises(parameters.ParameterError, match="outside"):
+        noise.input_referred(14, narrow)
+    unmeasured = tmp_path / "unmeasured.toml"
+    unmeasured.write_text(parameters.TYPICAL.read_text().split("[ota_noise]")[0])
+    with pytest.raises(parameters.ParameterError, match="ota_noise"):
+        parameters.Parameters.read(unmeasured)
+
+
+def test_header_temperature():
+    assert blocks.celsius("* typical\n.temp 85\n.param vdd=1.2\n") == 85
+    assert blocks.celsius(".TEMP -20\n") == -20
+    assert blocks.celsius(".param vdd=1.2\n") == blocks.CELSIUS
+    with pytest.raises(ngspice.SimulationError):
+        blocks.celsius(".temp hot\n")
 
 
 # ---------------------------------------------------------------------------

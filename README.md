@@ -71,6 +71,16 @@ from a threshold, with the input at 102.6 to 103.1% of full scale; no
 whole-stage transient stopped on a time step. The noise stretch limit of
 70 uVrms is missed at slow_hot (78.7) and fast_hot (72.4).
 
+The model's noise over 7.5 to 12.5 MHz at typical, code 13, is 68.96 uVrms,
+of which the OTA gives 51.51 uVrms from an input density of 2.40 nV/rtHz at
+10 MHz, measured by the block run's .noise of the resonator core (`signoff
+sim signoff/hatvane.toml model --corner typical`, model on extracted-core
+block parameters). The transistor stage gives 65.49 uVrms with 45.03 uVrms
+from the OTA, 47.28% of its output noise power (`signoff sim
+signoff/hatvane.toml noise --corner typical`, extracted core), so the model
+puts the OTA 14% above the transistors. These figures are printed with no
+limit.
+
 In this run the wake-up testbench declared its slow_cold run void: before
 the third release the output reached 10.6% of the steady amplitude, where
 10% is allowed, because the -26 dBFS tone leaked through the biquad's
