@@ -19,8 +19,8 @@ xrn  inn outn vss  rppd w=2u l=7.21u
 
 * cross arms
 xdrv code0 code1 code2 code3 code4 gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  bank_driver units=4
-xcp  outn inp gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  cap_bank nfixed=99.5 nlsb=2.16   $ 38.9 pF at code 14, 1.8% down to zero the gain error at typical
-xcn  outp inn gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  cap_bank nfixed=99.5 nlsb=2.16
+xcp  outn inp gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  cap_bank nfixed=100.7 nlsb=2.186   $ 39.4 pF at code 14, centres the phase over the corners on the extracted core
+xcn  outp inn gate0 gate1 gate2 gate3 gate4 gateb0 gateb1 gateb2 gateb3 gateb4 vdd vss  cap_bank nfixed=100.7 nlsb=2.186
 
 * wire loads
 xwip inp  vss  cparasitic c=40f                        $ crossing to the far bank

@@ -521,8 +521,8 @@ The items below stand in signoff/pending with their figures and reasons.
    * - Noise stretch limit
      - 78.7 uVrms at slow_hot and 72.4 at fast_hot against 70
    * - Lattice phase at the searched code
-     - +1.10 deg at fast_hot and +1.62 deg at fast_hot at 1.14 V against a
-       0.8 deg block target
+     - +1.15 deg at fast_hot at 1.14 V against a 0.8 deg block target
+       (-0.46 to +0.63 deg at the five corners)
    * - Ladder tap error, crossed corner
      - 2.13 mV at fast MOS with slow passives at 85 C against a 2 mV block
        target

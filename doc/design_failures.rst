@@ -143,8 +143,12 @@ are from schematic simulations at the typical corner unless stated.
        RC follows it: a landing anywhere in its step and the peak's own
        shift with the OTA's bandwidth at low supply move the lattice by
        0.57 degrees for each 1% of RC, which the budget's analysis puts at
-       about 1.5 degrees for the whole lattice line.
-     - Not mended, listed in signoff/pending.
+       about 1.5 degrees for the whole lattice line. The phases also lay
+       all above zero (+0.02 to +1.10), so the lattice was centred short.
+     - Banks 1.2% larger (100.7 fixed units, LSB 2.186): -0.46 to +0.63
+       degrees at the locked corners (`signoff sim signoff/hatvane.toml
+       lattice` at each, extracted core); fast_hot at 1.14 V still reads
+       +1.15 degrees, listed in signoff/pending.
 
 3. Resonator
 ------------

@@ -222,8 +222,8 @@ its case stands in signoff/pending under the key named.
      - The comparator testbench prints the aperture (0.13 to 0.65 ns over
        the corners, 0.242 ns at typical), and the lattice is centred on the
        delay from that instant to the DAC current (25.188 ns at typical):
-       +0.02 to +1.10 degrees at the searched code over the corners on the
-       extracted core (open: lattice_phase). The
+       -0.46 to +0.63 degrees at the searched code over the corners on the
+       extracted core, +1.15 at fast_hot at 1.14 V (open: lattice_phase). The
        aperture moves more than the DAC delay, so slow_cold's own delay is
        257 ps short of typical's, and the stage's own fundamental puts the
        delay at typical about 0.11 ns beyond the target (open:

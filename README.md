@@ -110,7 +110,7 @@ output shorting pair widened, unless it says otherwise:
 |---|---|---|
 | 0 dBFS at 7.55 and 12.45 MHz, typical, code 13 | 60.5% and 64.0% of full scale | `make band-edges` |
 | 0 dBFS at exactly 10 MHz, eight sampling phases, typical, code 13 | 38.17% at most (14.4 to 38.2%), against 36.4% from the stage testbench, 1.8 points apart (signoff/pending) | `make eight-phase` |
-| crossed corners, every block's shortest testbench (tune, stability and powerdown on the extracted core) | every row met; smallest differential margin 46.4 deg at slow_cold, 1.26 V; power-down 9.25 uA at fast MOS, slow passives, 85 C, 9.11 uA at fast_hot, 1.14 V; ladder tap error 2.13 mV at fast MOS, slow passives, 85 C (target 2 mV) and lattice phase 1.62 deg at fast_hot, 1.14 V (target 0.8 deg), both in signoff/pending | `make crossed`, this revision |
+| crossed corners, every block's shortest testbench (tune, stability and powerdown on the extracted core) | every row met; smallest differential margin 46.4 deg at slow_cold, 1.26 V; power-down 9.25 uA at fast MOS, slow passives, 85 C, 9.11 uA at fast_hot, 1.14 V; ladder tap error 2.13 mV at fast MOS, slow passives, 85 C (target 2 mV) and lattice phase 1.62 deg at fast_hot, 1.14 V (target 0.8 deg; 1.15 deg with the lattice banks 1.2% larger, `signoff sim signoff/hatvane.toml lattice --corner fast_hot --at vdd=1.14`), both in signoff/pending | `make crossed`, before the lattice banks were enlarged |
 | peak residue at 99.87% of 1000 mismatch draws, 0 dBFS, 10 MHz | 47.4 to 55.9% over the corners | `make records`, model on schematic block parameters, before the extracted core |
 | worst peak residue over band and level | 65.7 to 68.2% over the corners, at the band edges | `make records`, model on schematic block parameters, before the extracted core |
 
@@ -137,7 +137,7 @@ their spread under mismatch is given in the subsection below.
 | ladder tap error, 99 uA from vref | 2 mV | 1.32 mV | ladder |
 | DAC element weight error, nominal sample | sigma at most 0.3% | 0.002% | dac_element |
 | flash clock edge to 50% of the DAC current, less half a period | centred in the lattice | 0.430 ns | dac_delay |
-| input-path phase against the quantiser path at 10 MHz, searched code | 0.8 deg | +0.58 deg at code 13 (gain -1.18%), extracted core, `signoff sim signoff/hatvane.toml lattice --corner typical` | lattice |
+| input-path phase against the quantiser path at 10 MHz, searched code | 0.8 deg | +0.10 deg at code 13 (gain -0.40%); -0.46 (fast_cold) to +0.63 deg (fast_hot) over the corners, +1.15 deg at fast_hot at 1.14 V; extracted core, `signoff sim signoff/hatvane.toml lattice` at each corner | lattice |
 | prefilter corner from a 321 ohm source, code 13 | 20 MHz +- 5% | 24.6 MHz | prefilter |
 | clock edge to the flash phase, one clock after the restart | | 0.34 ns | clock |
 | skew between the flash and DAC phases | 100 ps | 26 ps | clock |
