@@ -127,7 +127,7 @@ load). Minimum and maximum are taken over the five corners, typical is the
 typical corner (tt, 1.2 V, 27 C). Every stage figure is a simulation of the
 stage with its resonator core extracted from the layout (capacitance only)
 and the other blocks as schematics, from the whole check of this revision
-(`make check`), unless the line names another run.
+(`.ci/run`, which calls `make check`), unless the line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -142,45 +142,45 @@ and the other blocks as schematics, from the whole check of this revision
      - Source
    * - Stage gain at 10 MHz
      - 1.8 to 2.2
-     - 1.891
-     - 1.933
-     - 1.980
+     - 1.902
+     - 1.945
+     - 1.992
      - V/V
      - gain, extracted core
    * - Resonator peak against 10 MHz, code calibrated at the same
        temperature and supply
      - +-2
-     - -1.05
-     - -0.24
-     - +0.63
+     - -1.02
+     - -0.21
+     - +0.66
      - %
      - tune, extracted core
    * - Peak output, 0 dBFS at 10.167 MHz
      - 80
-     - 33.0
-     - 36.4
-     - 40.2
+     - 31.4
+     - 34.0
+     - 38.5
      - % FS
      - stage, extracted core
    * - Peak output, ten mismatch samples, typical
      - 80
-     - 34.3
+     - 32.1
      -
-     - 44.5
+     - 42.3
      - % FS
      - stage, extracted core
    * - Peak output, 0 dBFS at 7.55 and 12.45 MHz, typical
      -
      -
-     - 60.5, 64.0
+     - 60.4, 63.7
      -
      - % FS
      - make band-edges
    * - Input-referred noise, 7.5 to 12.5 MHz (.noise estimate)
      - 100
-     - 54.8
-     - 65.5
-     - 78.7
+     - 54.5
+     - 65.2
+     - 78.3
      - uVrms
      - noise, extracted core
    * - Power, 0 dBFS
@@ -200,50 +200,50 @@ and the other blocks as schematics, from the whole check of this revision
    * - Wake-up to 1% settled, worst of three releases
      - 500
      - 316.3
-     - 328.8
-     - 394.8
+     - 328.5
+     - 393.8
      - ns
      - wakeup, extracted core
    * - Differential loop phase margin
      - 45 (min)
      - 50.8
-     - 59.8
+     - 59.7
      - 71.6
      - deg
      - stability, extracted core
    * - Common-mode loop phase margin
      - 45 (min)
-     - 52.0
-     - 69.2
-     - 85.4
+     - 52.3
+     - 69.5
+     - 85.6
      - deg
      - stability, extracted core
    * - Calibration oscillator start-up
      - 2000
      - 211.9
      - 281.8
-     - 434.6
+     - 434.7
      - ns
      - oscillation, extracted core
    * - Settled oscillation over the stage's peak
      - 0.93244 to 0.93806
-     - 0.93216
-     - 0.93525
-     - 0.93846
+     - 0.93222
+     - 0.93527
+     - 0.93845
      -
      - oscillation_ratio, extracted core
    * - Settled oscillation amplitude, peak differential
      - 130 to 170
-     - 143.7
-     - 147.9
-     - 151.9
+     - 143.8
+     - 148.0
+     - 152.0
      - mV
      - oscillation_ratio, extracted core
    * - Calibration time, +-20% RC spread
      - 50
      -
      - 41.69
-     - 41.92
+     - 41.91
      - us
      - calibration, model
    * - Calibration landing error, +-20% RC spread, 0.5 mV input tone
@@ -263,13 +263,7 @@ and the other blocks as schematics, from the whole check of this revision
 
 The settled oscillation ratio misses its window at fast_cold (code 0) and
 fast_hot (code 31), and the noise misses its 70 uVrms stretch limit at
-slow_hot and fast_hot. The oscillation figures at slow_cold come from
-`signoff sim signoff/hatvane.toml oscillation_ratio --corner slow_cold`,
-where the whole check's loop deck had found no operating point with cal
-high. The wake-up figures come from the whole check before the output
-shorting pair of power-down was widened; after it, slow_cold gave 325.3 ns
-(`signoff sim signoff/hatvane.toml wakeup --corner slow_cold`), where the
-whole check had declared it void.
+slow_hot and fast_hot.
 
 The model's noise takes the OTA's differential input noise density from
 the same block run as its other parameters (measure/blocks.py), a .noise
@@ -277,10 +271,10 @@ analysis of the resonator core alone at code 16. Each G node sees the C2
 bank to A, which is held at its DC level, and a noiseless copy of R2, and
 the core's outputs carry no load beyond the C1 bank. The table below
 compares the model at typical on the extracted core's block parameters,
-code 13 (``signoff sim signoff/hatvane.toml model --corner typical``), with
-the transistor stage's .noise estimate on the extracted core at the same
-code (``signoff sim signoff/hatvane.toml noise --corner typical``). Both
-are printed figures without a limit.
+code 13 (model testbench), with the transistor stage's .noise estimate on
+the extracted core at the same code (noise testbench), both from the whole
+check. Both are printed figures without a limit. Over the corners the model
+gives 57.8 to 80.3 uVrms against the transistors' 54.5 to 78.3 uVrms.
 
 .. list-table::
    :header-rows: 1
@@ -295,17 +289,19 @@ are printed figures without a limit.
      -
      - nV/rtHz
    * - Input-referred noise
-     - 68.96
-     - 65.49
+     - 68.59
+     - 65.15
      - uVrms
    * - OTA's part of the input-referred noise
-     - 51.51
-     - 45.03
+     - 51.24
+     - 44.81
      - uVrms
 
 The model puts the OTA's part 14% above the transistor stage's, where it
-is 47.28% of the output noise power, and the whole 5% above. The density
-falls from 2.44 nV/rtHz at 7.5 MHz to 2.34 nV/rtHz at 12.5 MHz.
+is 47.31% of the output noise power, and the whole 5% above. The density
+falls from 2.44 nV/rtHz at 7.5 MHz to 2.34 nV/rtHz at 12.5 MHz
+(`signoff sim signoff/hatvane.toml model --corner typical`, before the
+lattice banks were enlarged, which the core's own run does not see).
 
 4. Calibration
 --------------
@@ -382,7 +378,7 @@ The logic's parameters and limits are given below.
 Over a +-20% spread of the RC products, with the ratio off by +-0.3%, the
 model off by +-0.2% and an input tone at the quiet-input limit below
 pulling the count, each in both signs, the model's calibration takes at
-most 41.92 us and lands within -1.84% of 10 MHz (calibration testbench,
+most 41.91 us and lands within -1.84% of 10 MHz (calibration testbench,
 model, every corner). Without the tone it lands within -1.68%.
 
 The input must be quiet while cal is high, within 0.5 mV peak differential
@@ -510,16 +506,16 @@ The items below stand in signoff/pending with their figures and reasons.
    * - Item
      - State
    * - Settled oscillation ratio
-     - 0.93216 at fast_cold, code 0, and 0.93846 at fast_hot, code 31,
+     - 0.93222 at fast_cold, code 0, and 0.93845 at fast_hot, code 31,
        against 0.93244 to 0.93806 (R +- 0.3%)
    * - Eight-phase record
-     - 38.17% of full scale at exactly 10 MHz against 36.4% from the
-       stage testbench's walking tone, 1.8 points apart against 1
+     - 35.87% of full scale at exactly 10 MHz against 34.0% from the
+       stage testbench's walking tone, 1.9 points apart against 1
    * - Comparator offset sigma
      - 8.2 to 14.6 mV at the +-350 mV thresholds against a 6 mV block
        target; the model puts the 99.87% peak residue at 47.4 to 55.9%
    * - Noise stretch limit
-     - 78.7 uVrms at slow_hot and 72.4 at fast_hot against 70
+     - 78.3 uVrms at slow_hot and 72.0 at fast_hot against 70
    * - Lattice phase at the searched code
      - +1.15 deg at fast_hot at 1.14 V against a 0.8 deg block target
        (-0.46 to +0.63 deg at the five corners)

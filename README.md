@@ -24,92 +24,78 @@ calibration holds every RC product of the signal path.
 ## 1. Results
 
 Every figure below comes from one whole check, `.ci/run` on a clean clone
-of the revision before the output shorting pair of power-down was widened
-(`make check`: `signoff run signoff/hatvane.toml` at every corner and over
-ten fixed-seed mismatch samples of the stage), unless its line names
-another run. That check ended SIGNOFF FAIL on two causes described below,
-the wake-up void at slow_cold and the oscillation testbench's missing
-operating point at slow_cold, so make stopped before `signoff run
-signoff/resonator.toml`; the core's figures come from `signoff sim
-signoff/resonator.toml core_loop` at each corner named. Every stage testbench simulates the extracted resonator
-core (capacitance only) with the other blocks as schematics, marked
-"extracted core" below; "model" marks a figure of the Python model, and
-"layout" the drawn core alone. Rows not met, and parts not yet built, stand
-in signoff/pending. The datasheet (doc/datasheet.rst) gives the pins, the
+of this revision with an empty HOME (`make check`: `signoff run
+signoff/hatvane.toml` at every corner and over ten fixed-seed mismatch
+samples of the stage, then `signoff run signoff/resonator.toml`), unless its
+line names another run. The check ended SIGNOFF OPEN for hatvane (23 of 24
+specification items met, the settled oscillation ratio open in
+signoff/pending) and SIGNOFF PASS for resonator; only SIGNOFF PASS is
+signed off. Every stage testbench simulates the extracted resonator core
+(capacitance only) with the other blocks as schematics, marked "extracted
+core" below; "model" marks a figure of the Python model, and "layout" the
+drawn core alone. Rows not met, and parts not yet built, stand in
+signoff/pending. The datasheet (doc/datasheet.rst) gives the pins, the
 calibration sequence and the curves.
 
 | figure | limit | typical | worst over the corners | source | testbench |
 |---|---|---|---|---|---|
-| resonator peak against 10 MHz at the model's code, calibrated at the same temperature and supply | +-2% | -0.24% (code 13) | -1.05% at fast_cold, +0.63% at slow_cold | extracted core | tune |
-| stage gain at 10 MHz | 1.9 to 2.1 at typical, 1.8 to 2.2 over corners | 1.933 | 1.891 (slow_cold) to 1.980 (fast_hot) | extracted core | gain |
-| peak stage output, 0 dBFS tone, share of full scale | 80% | 36.4% | 40.2% at fast_hot | extracted core | stage |
-| the same over ten mismatch samples at typical | 80% | | 44.5% (sample 9) | extracted core | stage |
+| resonator peak against 10 MHz at the model's code, calibrated at the same temperature and supply | +-2% | -0.21% (code 13) | -1.02% at fast_cold, +0.66% at slow_cold | extracted core | tune |
+| stage gain at 10 MHz | 1.9 to 2.1 at typical, 1.8 to 2.2 over corners | 1.945 | 1.902 (slow_cold) to 1.992 (fast_hot) | extracted core | gain |
+| peak stage output, 0 dBFS tone, share of full scale | 80% | 34.0% | 38.5% at slow_cold | extracted core | stage |
+| the same over ten mismatch samples at typical | 80% | | 42.3% (sample 9) | extracted core | stage |
 | power from vdd, vref and ibias (typical row) | 6 mW | 4.28 mW | | extracted core | stage |
-| input-referred noise, 7.5 to 12.5 MHz (.noise estimate) | 100 uVrms (stretch 70) | 65.5 uVrms | 78.7 uVrms at slow_hot | extracted core | noise |
-| wake-up to 1% settled from a full-scale entry, worst of three releases | 500 ns | 328.8 ns | 394.8 ns at slow_hot; void at slow_cold in this run (see below) | extracted core | wakeup |
+| input-referred noise, 7.5 to 12.5 MHz (.noise estimate) | 100 uVrms (stretch 70) | 65.2 uVrms | 78.3 uVrms at slow_hot | extracted core | noise |
+| wake-up to 1% settled from a full-scale entry, worst of three releases | 500 ns | 328.5 ns | 393.8 ns at slow_hot | extracted core | wakeup |
 | power-down current at fast_hot, code 26 | 10 uA | | 9.89 uA | extracted core | powerdown |
-| differential loop phase margin, worse of codes 0 and 31 | 45 deg | 59.8 deg | 50.8 deg at fast_cold | extracted core | stability |
-| common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 69.2 deg | 52.0 deg at fast_cold | extracted core | stability |
-| calibration oscillator start-up, worse of codes 0 and 31 | 2000 ns | 281.8 ns | 434.6 ns at slow_hot | extracted core | oscillation |
-| settled oscillation over the stage's peak, codes 0, 16 and 31 | R +- 0.3% (0.93244 to 0.93806) | 0.93398 to 0.93585 | 0.93216 (fast_cold) to 0.93846 (fast_hot), not met | extracted core | oscillation_ratio |
-| settled oscillation amplitude, peak differential | 130 to 170 mV | 147.9 to 148.6 mV | 143.7 (slow_cold) to 151.9 mV | extracted core | oscillation_ratio |
-| calibration loop gain at its zero-phase crossing | at least 1.5 | 6.14 to 6.17 | 4.08 at fast_hot | extracted core | oscillation_ratio |
-| calibration time over a +-20% RC spread, 0.5 mV input tone included | 50 us | 41.69 us | 41.92 us at slow_hot (`signoff sim signoff/hatvane.toml calibration`, every corner) | model | calibration |
-| calibration landing error over a +-20% RC spread, 0.5 mV input tone included | +-2% | -1.84% | -1.84% at fast_cold (`signoff sim signoff/hatvane.toml calibration`, every corner) | model | calibration |
+| differential loop phase margin, worse of codes 0 and 31 | 45 deg | 59.7 deg | 50.8 deg at fast_cold | extracted core | stability |
+| common-mode loop phase margin, worse of codes 0 and 31 | 45 deg | 69.5 deg | 52.3 deg at fast_cold | extracted core | stability |
+| calibration oscillator start-up, worse of codes 0 and 31 | 2000 ns | 281.8 ns | 434.7 ns at slow_hot | extracted core | oscillation |
+| settled oscillation over the stage's peak, codes 0, 16 and 31 | R +- 0.3% (0.93244 to 0.93806) | 0.93401 to 0.93585 | 0.93222 (fast_cold) to 0.93845 (fast_hot), not met | extracted core | oscillation_ratio |
+| settled oscillation amplitude, peak differential | 130 to 170 mV | 148.0 to 148.7 mV | 143.8 (slow_cold) to 152.0 mV (fast_hot) | extracted core | oscillation_ratio |
+| calibration loop gain at its zero-phase crossing | at least 1.5 | 6.14 to 6.17 | 4.09 at fast_hot | extracted core | oscillation_ratio |
+| calibration time over a +-20% RC spread, 0.5 mV input tone included | 50 us | 41.69 us | 41.91 us at slow_hot | model | calibration |
+| calibration landing error over a +-20% RC spread, 0.5 mV input tone included | +-2% | -1.84% | -1.84% at fast_cold | model | calibration |
 | model against transistors, stage gain at 10 MHz | 0.5 dB | 0.069 dB | 0.079 dB at slow_cold | model, extracted core | model |
-| model's stage peak against the transistors', codes 0, 16, 31 | +-0.2% | -0.040% | -0.094% at fast_hot | model, extracted core | model |
-| logic testbench, failed checks of 177 cases (`python3 benches/logic.py`) | 0 | 0 | | RTL in Icarus | logic |
-| unknown outputs after reset (`python3 benches/logic.py`) | 0 | 0 | | RTL in Icarus | logic |
+| model's stage peak against the transistors', codes 0, 16, 31 | +-0.2% | -0.040% | -0.095% at fast_hot | model, extracted core | model |
+| logic testbench, failed checks of 177 cases | 0 | 0 | | RTL in Icarus | logic |
+| unknown outputs after reset | 0 | 0 | | RTL in Icarus | logic |
 | setup and hold slack, slow and fast corners, 5% derate | at least 0 | 18.32 ns, 0.092 ns | | routed logic | flow |
 | router violations | 0 | 0 | | routed logic | flow |
-| core's differential loop margin, extracted core alone | 45 deg | | 50.8 deg at fast_cold (`signoff sim signoff/resonator.toml core_loop --corner fast_cold`) | layout | core_loop |
+| core's differential loop margin, extracted core alone | 45 deg | | 50.8 deg at fast_cold | layout | core_loop |
 
 The model's search chose codes 13, 2, 3, 26 and 29 at typical, slow_hot,
 slow_cold, fast_hot and fast_cold. Every stage run, at the corners and in
 the samples, saw all nine flash levels and no wrong flash decision away
-from a threshold, with the input at 102.6 to 103.1% of full scale; no
-whole-stage transient stopped on a time step. The noise stretch limit of
-70 uVrms is missed at slow_hot (78.7) and fast_hot (72.4).
+from a threshold, with the input at 102.5 to 103.1% of full scale. Two
+whole-stage transients stopped on a time step (slow_cold at 939.3 ns and
+mismatch sample 2 at 363.3 ns) and went on from their checkpoints. The
+noise stretch limit of 70 uVrms is missed at slow_hot (78.3) and fast_hot
+(72.0).
 
-The model's noise over 7.5 to 12.5 MHz at typical, code 13, is 68.96 uVrms,
-of which the OTA gives 51.51 uVrms from an input density of 2.40 nV/rtHz at
-10 MHz, measured by the block run's .noise of the resonator core (`signoff
-sim signoff/hatvane.toml model --corner typical`, model on extracted-core
-block parameters). The transistor stage gives 65.49 uVrms with 45.03 uVrms
-from the OTA, 47.28% of its output noise power (`signoff sim
-signoff/hatvane.toml noise --corner typical`, extracted core), so the model
-puts the OTA 14% above the transistors. These figures are printed with no
-limit.
-
-In this run the wake-up testbench declared its slow_cold run void: before
-the third release the output reached 10.6% of the steady amplitude, where
-10% is allowed, because the -26 dBFS tone leaked through the biquad's
-resistors to the outputs with the OTA off (3.2 to 4.0 mV against 37.8 mV).
-The output shorting pair of power-down was then made four times wider
-(500 ohm), after which `signoff sim signoff/hatvane.toml wakeup --corner
-slow_cold` gave 325.3 ns with 3.95 to 4.14% before the releases
-(extracted core). The other corners were not run again after that change.
-
-At slow_cold the oscillation_ratio testbench gave no figure in that check:
-its loop deck found no operating point with cal high at code 0. With 1 mohm
-in series with each loop-breaking source it gave ratios of 0.9351 to
-0.93607, amplitudes of 143.7 to 144.7 mV and loop gains of 8.32 to 8.36
-there (`signoff sim signoff/hatvane.toml oscillation_ratio --corner
-slow_cold`, extracted core).
+The model's noise over 7.5 to 12.5 MHz, at the searched code, takes the
+OTA's input density from the block run's .noise of the resonator core (2.40
+nV/rtHz at 10 MHz at typical). It gives 68.6 uVrms at typical against the
+transistor stage's 65.2, and 57.8 to 80.3 uVrms over the corners against
+54.5 to 78.3 (model and noise testbenches in the same check, model on
+extracted-core block parameters). At typical the OTA's part is 51.2 uVrms
+in the model and 44.8 uVrms in the transistor stage (47.3% of its output
+noise power), so the model puts the OTA 14% above the transistors. These
+figures are printed with no limit.
 
 The settled ratio misses its window at fast_cold, code 0, and at fast_hot,
-code 31, by 0.03 and 0.04% (signoff/pending). R, 0.93525, was measured on
-the extracted core at code 16, typical, and sets the logic's target count,
-276.
+code 31, by 0.02 and 0.04% (signoff/pending). R, 0.93525, was measured on
+the extracted core at code 16, typical (this check gives 0.93527 there), and
+sets the logic's target count, 276.
 
 Records outside the check, each on the extracted core at the model's
-code, but run before the calibration transconductor was rebuilt and the
-output shorting pair widened, unless it says otherwise:
+code, but run before the calibration transconductor was rebuilt, the
+output shorting pair widened and the lattice banks enlarged, unless it says
+otherwise:
 
 | record | result | run |
 |---|---|---|
-| 0 dBFS at 7.55 and 12.45 MHz, typical, code 13 | 60.5% and 64.0% of full scale | `make band-edges` |
-| 0 dBFS at exactly 10 MHz, eight sampling phases, typical, code 13 | 38.17% at most (14.4 to 38.2%), against 36.4% from the stage testbench, 1.8 points apart (signoff/pending) | `make eight-phase` |
+| 0 dBFS at 7.55 and 12.45 MHz, typical, code 13, this revision | 60.4% and 63.7% of full scale | `make band-edges` |
+| 0 dBFS at exactly 10 MHz, eight sampling phases, typical, code 13, this revision | 35.87% at most (15.5 to 35.9%), against 34.0% from the stage testbench, 1.9 points apart (signoff/pending) | `make eight-phase` |
 | crossed corners, every block's shortest testbench (tune, stability and powerdown on the extracted core) | every row met; smallest differential margin 46.4 deg at slow_cold, 1.26 V; power-down 9.25 uA at fast MOS, slow passives, 85 C, 9.11 uA at fast_hot, 1.14 V; ladder tap error 2.13 mV at fast MOS, slow passives, 85 C (target 2 mV) and lattice phase 1.62 deg at fast_hot, 1.14 V (target 0.8 deg; 1.15 deg with the lattice banks 1.2% larger, `signoff sim signoff/hatvane.toml lattice --corner fast_hot --at vdd=1.14`), both in signoff/pending | `make crossed`, before the lattice banks were enlarged |
 | peak residue at 99.87% of 1000 mismatch draws, 0 dBFS, 10 MHz | 47.4 to 55.9% over the corners | `make records`, model on schematic block parameters, before the extracted core |
 | worst peak residue over band and level | 65.7 to 68.2% over the corners, at the band edges | `make records`, model on schematic block parameters, before the extracted core |
@@ -214,35 +200,39 @@ configuration; the whole-stage transients add KLU (measure/testbench.py).
 ## 3. Simulation cost
 
 The CPU time of each row testbench in the whole check of this revision,
-summed from signoff's run folders (the simulation_cpu_s line of each
-command testbench, the flow's flow_cpu_s, and for the oscillation deck the
-time from its command file to its log, one single-threaded ngspice on a
+summed from signoff's run folders by `python3 scripts/cpu_table.py
+build/signoff/hatvane build/signoff/resonator` (the simulation_cpu_s line of
+each command testbench, the flow's flow_cpu_s, and for the oscillation deck
+the time from its command file to its log, one single-threaded ngspice on a
 core of its own):
 
 | configuration | testbench | runs | CPU-minutes |
 |---|---|---|---|
-| hatvane | calibration | 5 | 2.7 |
-| hatvane | flow | 1 | 4.4 |
-| hatvane | gain | 5 | 5.6 |
-| hatvane | logic | 1 | 2.2 |
-| hatvane | model | 5 | 7.6 |
-| hatvane | noise | 5 | 5.7 |
-| hatvane | oscillation | 5 | 56.8 |
-| hatvane | oscillation_ratio | 5 | 81.8 |
-| hatvane | powerdown | 1 | 2.1 |
-| hatvane | stability | 5 | 8.3 |
-| hatvane | stage | 15 | 189.6 |
-| hatvane | tune | 5 | 6.7 |
-| hatvane | wakeup | 5 | 87.6 |
-| hatvane | all | | 461.2 |
+| hatvane | calibration | 5 | 2.3 |
+| hatvane | flow | 1 | 1.5 |
+| hatvane | gain | 5 | 3.5 |
+| hatvane | logic | 1 | 0.7 |
+| hatvane | model | 5 | 4.3 |
+| hatvane | noise | 5 | 3.9 |
+| hatvane | oscillation | 5 | 19.9 |
+| hatvane | oscillation_ratio | 5 | 23.7 |
+| hatvane | powerdown | 1 | 1.2 |
+| hatvane | stability | 5 | 3.1 |
+| hatvane | stage | 15 | 83.3 |
+| hatvane | tune | 5 | 3.5 |
+| hatvane | wakeup | 5 | 36.2 |
+| resonator | core_loop | 5 | 3.1 |
+| all | | | 190.4 |
 
-That is far over the budget of 180 CPU-minutes (signoff/pending:
-ci_cpu_budget); the two faults' runs and signoff/resonator.toml come on
-top. The whole `.ci/run` took 83.8 minutes on 8 cores and 465.6
-CPU-minutes of user time (`time`), without signoff/resonator.toml. The
-stage testbench's 15 whole-stage transients, the wake-up's and the two
-oscillation testbenches take 90% of it. `python3 scripts/cpu_table.py`
-does not yet read the flow testbench's line.
+That is over the budget of 180 CPU-minutes (signoff/pending:
+ci_cpu_budget), and the two configurations' fault runs come on top. The
+whole `.ci/run` took 30.3 minutes on 8 cores and 197.9 CPU-minutes of user
+time (`time`). The check before this one counted 461.2 CPU-minutes in the
+same testbenches at the same corners and samples; the testbenches that
+this revision left alone (oscillation, wakeup, stage) fell by the same
+factor of about 2.4, which points to the machine rather than to the
+testbenches. The stage testbench's 15 whole-stage transients, the wake-up's
+and the two oscillation testbenches take 86% of it.
 
 ## 4. Testbenches
 
