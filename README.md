@@ -145,7 +145,8 @@ elements and takes each one's differential step of settled current
 between its two codes from two operating points. Its figures are shares
 of the mean step.
 
-The run `make mismatch` (schematic, this revision) gave the figures below,
+The run `make mismatch` (schematic, on an earlier revision whose
+comparator and DAC element are those of this one) gave the figures below,
 in mV for the offsets. With 32 draws a sigma is known to about 13% and a
 mean to about a fifth of the sigma.
 
