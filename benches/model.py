@@ -16,7 +16,7 @@ CODES = (0, 16, 31)
 
 def compare():
     place = ngspice.folder()
-    code, trials, parameters = calibrate.model_search(place)
+    code, trials, parameters = calibrate.model_search(place, noise=True)
     state = calibrate.prime(calibrate.PRIMED, place)
     lines = calibrate.report(code, trials)
     lines.append("* model: block parameters at this corner; transistor: AC of the stage from its pins, clocks held")

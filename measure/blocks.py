@@ -10,8 +10,8 @@ because its bits are parallel branches whose admittances add. The OTA's gain
 is taken from the resonator block itself, fed from a stand-in of X and
 loaded by the next stage, so that its output sees the load it has in the
 stage. The same run gives the resonator's node voltages, from which the
-model takes what loads A and G beyond its own elements, and the OTA's input
-noise density over the band.
+model takes what loads A and G beyond its own elements, and, where the
+model's noise is wanted, the OTA's input noise density over the band.
 """
 
 import math
@@ -221,7 +221,7 @@ def _ota_noise_control(r2):
     ]
 
 
-def control(ports, r2="r2"):
+def control(ports, r2=None):
     start, stop, points = SWEEP
     index = int(round(math.log10(FREQUENCY / start) * points))
     lines = ["set numdgt=12", "op", f"ac dec {points} {start:.6g} {stop:.6g}"]
@@ -243,7 +243,8 @@ def control(ports, r2="r2"):
                 lines += [f"let {vector} = -i(v{end}_{name}_{side})[{index}]",
                           f"let {vector}_re = real({vector})", f"let {vector}_im = imag({vector})",
                           f"print {vector}_re {vector}_im"]
-    lines += _ota_noise_control(r2)
+    if r2 is not None:
+        lines += _ota_noise_control(r2)
     lines += ["let settled = 1", "print settled"]
     return "\n".join(lines)
 
@@ -256,7 +257,8 @@ def distinct(ports):
     return {name: ports[name] for name in first.values()}, aliases
 
 
-def deck(text):
+def deck(text, noise=False):
+    """The block run's deck; with noise, the core alone for the OTA's input noise as well."""
     ports, _, subcircuits = reading(text)
     ports, aliases = distinct(ports)
     models = ngspice._flatten(ngspice.ROOT / "benches" / "bench_models.sp", set())
@@ -268,9 +270,9 @@ def deck(text):
         models,
         *_two_port_lines(ports),
         *_resonator_lines(),
-        *_ota_noise_lines(),
+        *(_ota_noise_lines() if noise else []),
         ".control",
-        control(ports, aliases["r2"]),
+        control(ports, aliases["r2"] if noise else None),
         ".endc",
         ".end",
     ])
@@ -341,15 +343,20 @@ def celsius(header):
         raise ngspice.SimulationError(f"blocks: the header's .temp {found[-1]!r} is not a number") from None
 
 
-def measure(place=None, text=None, corner="typical"):
-    """Model parameters of the corner under test, from one ngspice run."""
+def measure(place=None, text=None, corner="typical", noise=False):
+    """Model parameters of the corner under test, from one ngspice run.
+
+    Only the model's noise needs the OTA's noise table, whose .noise run
+    takes a fifth of the block run's time, so it is measured only when noise
+    is asked for.
+    """
     place = place or ngspice.folder()
     text = text or ngspice.circuit()
     if not any(device.model == "cap_bank" for device in netlist.devices(text, "resonator_core")):
         # an extracted core writes each finger as a device of its own
         text = extracted.merge_parallel(text)
     ports, wires, _ = reading(text)
-    values, _ = ngspice.run("blocks", deck(text), place, minutes=10)
+    values, _ = ngspice.run("blocks", deck(text, noise), place, minutes=10)
     if "settled" not in values:
         raise ngspice.SimulationError("blocks: the run did not finish")
     read_at = values.get("port_frequency", [0.0])[-1]
@@ -361,7 +368,7 @@ def measure(place=None, text=None, corner="typical"):
         if not all(numpy.isfinite(value) for part in port for value in part):
             raise ngspice.SimulationError(f"blocks: {name} reads a value that is not finite")
     ota = {code: ota_gain(place, code) for code in GAIN_CODES}
-    noise = ota_noise(place / "blocks_ota_noise.txt", place / "blocks_ota_noise_gain.txt")
-    found = model_parameters.Parameters.from_blocks(found, wires, ota, corner=corner, ota_noise=noise,
+    table = ota_noise(place / "blocks_ota_noise.txt", place / "blocks_ota_noise_gain.txt") if noise else None
+    found = model_parameters.Parameters.from_blocks(found, wires, ota, corner=corner, ota_noise=table,
                                                     kelvin=celsius(ngspice.header()) + 273.15)
     return found.with_extras({code: nodes(place, code) for code in GAIN_CODES})

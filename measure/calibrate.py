@@ -124,9 +124,9 @@ def pin_ratio(code, frequency, place=None):
     return spectrum.interpolate(*spectrum.ac_magnitude(place / f"response_code{code}_pins.txt"), frequency)
 
 
-def model_search(place=None):
-    """(code, trials, parameters): the model's search on the corner's block parameters."""
-    parameters = blocks.measure(place or ngspice.folder(), corner=ngspice.corner())
+def model_search(place=None, noise=False):
+    """(code, trials, parameters): the model's search on the corner's block parameters, with the OTA's noise table if asked."""
+    parameters = blocks.measure(place or ngspice.folder(), corner=ngspice.corner(), noise=noise)
     code, trials = search.search(lambda trial: oscillation.frequency_hz(trial, parameters=parameters))
     return code, trials, parameters
 

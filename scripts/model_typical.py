@@ -27,7 +27,7 @@ def main():
     core = ROOT / "build" / "merged" / "resonator_core.spice"
     if not core.exists():
         sys.exit(f"model_typical: no extracted core at {core.relative_to(ROOT)}; run make extract first")
-    found = blocks.measure(place, ngspice.circuit(netlist=str(core)), corner="typical")
+    found = blocks.measure(place, ngspice.circuit(netlist=str(core)), corner="typical", noise=True)
     found.write(parameters.TYPICAL, [
         "=" * 76,
         "typical.toml   model parameters at the typical corner",

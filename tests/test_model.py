@@ -434,3 +434,13 @@ def test_paths_match_at_the_centre_and_the_delay_moves_the_phase():
     assert abs(gain[0]) < 0.05 and abs(phase[0]) < 2
     _, later = stage.path_mismatch([10e6], 14, aperture=0.24e-9, delay=0.53e-9)
     assert later[0] - phase[0] == pytest.approx(-360 * 10e6 * 0.1e-9, abs=1e-6)
+
+
+def test_the_ota_noise_run_is_only_in_the_deck_that_asks_for_it():
+    ports = {"r2": None}
+    quiet = blocks.control(ports)
+    asked = blocks.control(ports, "r2")
+    assert "noise v(noise_outp,noise_outn)" not in quiet
+    assert "noise v(noise_outp,noise_outn) vnoise lin 51 7.5e+06 1.25e+07" in asked
+    assert "let noise_r2 = -(y_r2_r_a_re + y_r2_f_b_re)/2" in asked
+    assert quiet.endswith("print settled") and asked.endswith("print settled")
