@@ -32,9 +32,7 @@ def spread():
 
     # tone at the limit, nominal RC product
     nominal = 1 / corner_rc
-    pulls = [pulling.worst_tone(limit, code, parameters, nominal) for code in range(oscillation.TOP_CODE + 1)]
-    strongest = pulling.worst(pulls)
-    strongest_code = pulls.index(strongest)
+    strongest_code, strongest = pulling.strongest_tone(limit, parameters=parameters, rc_scale=nominal)
     slope = pulling.loop_phase_slope_s(strongest.free_hz, strongest_code, parameters, nominal)
     bound = pulling.quiet_input_limit_mv(pulling.margin(worst["quiet_error"]), parameters=parameters,
                                          rc_scale=nominal)

@@ -175,6 +175,17 @@ def worst_tone(amplitude_mv, code, parameters=None, rc_scale=1.0, ratio=oscillat
     return worst(edge(amplitude_mv, code, side, parameters, rc_scale, ratio, oscillation_mv) for side in (1, -1))
 
 
+def strongest_tone(amplitude_mv, codes=range(oscillation.TOP_CODE + 1), parameters=None, rc_scale=1.0,
+                   oscillation_mv=OSCILLATION_MV):
+    """(code, pull) of the code whose oscillation a tone of the given amplitude pulls most, at its worst frequency."""
+    codes = list(codes)
+    if not codes:
+        raise PullingError("no bank code to take the strongest pull at")
+    pulls = [worst_tone(amplitude_mv, code, parameters, rc_scale, oscillation_mv=oscillation_mv) for code in codes]
+    strongest = worst(pulls)
+    return codes[pulls.index(strongest)], strongest
+
+
 def margin(quiet_error, budget=BUDGET):
     """What the budget leaves of the landing error for a tone's pull."""
     if not isinstance(quiet_error, (int, float)) or not math.isfinite(quiet_error):
@@ -211,7 +222,6 @@ def quiet_input_limit_mv(allowed, codes=range(oscillation.TOP_CODE + 1), paramet
     parameters = parameters or known.typical()
 
     def pull_of(amplitude):
-        return worst(worst_tone(amplitude, code, parameters, rc_scale, oscillation_mv=oscillation_mv)
-                     for code in codes).relative
+        return strongest_tone(amplitude, codes, parameters, rc_scale, oscillation_mv)[1].relative
 
     return limit_mv(allowed, pull_of)

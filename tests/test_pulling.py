@@ -196,3 +196,14 @@ def test_other_garbled_inputs_fail():
         pulling.quiet_input_limit_mv(0.003, codes=())
     with pytest.raises(ValueError):
         pulling.edge(1.0, 32, 1)
+
+
+def test_strongest_tone_names_the_code_it_pulls_most():
+    codes = (0, 16, 31)
+    code, pull = pulling.strongest_tone(1.0, codes)
+    pulls = {each: pulling.worst_tone(1.0, each).relative for each in codes}
+    assert pull.relative == pytest.approx(max(pulls.values()), rel=1e-12)
+    assert code == max(pulls, key=pulls.get)
+    assert pulling.strongest_tone(1.0, tuple(reversed(codes)))[0] == code
+    with pytest.raises(pulling.PullingError):
+        pulling.strongest_tone(1.0, ())
