@@ -522,5 +522,3 @@ The items below stand in signoff/pending with their figures and reasons.
    * - Ladder tap error, crossed corner
      - 2.13 mV at fast MOS with slow passives at 85 C against a 2 mV block
        target
-   * - CPU time of the whole check
-     - Over its 180 CPU-minute budget (README, section 3)

@@ -261,9 +261,10 @@ its case stands in signoff/pending under the key named.
        points of full scale at fast_cold and is not used there. The whole
        check took 291.9 CPU-minutes in its testbenches against 373.5, with
        the clocked next-stage flash adding about 16% to each whole-stage
-       transient.
+       transient. On the present machine the whole check's testbenches
+       take 173.7 CPU-minutes, within the budget by 6.3.
      - CPU time per testbench in the README (scripts/cpu_table.py over
-       the whole check); open: ci_cpu_budget.
+       the whole check).
    * - 25
      - Comparator offset under mismatch was never run.
      - medium

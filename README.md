@@ -209,31 +209,36 @@ core of its own):
 
 | configuration | testbench | runs | CPU-minutes |
 |---|---|---|---|
-| hatvane | calibration | 5 | 2.3 |
+| hatvane | calibration | 5 | 1.0 |
 | hatvane | flow | 1 | 1.5 |
-| hatvane | gain | 5 | 3.5 |
+| hatvane | gain | 5 | 2.2 |
 | hatvane | logic | 1 | 0.7 |
-| hatvane | model | 5 | 4.3 |
-| hatvane | noise | 5 | 3.9 |
-| hatvane | oscillation | 5 | 19.9 |
-| hatvane | oscillation_ratio | 5 | 23.7 |
-| hatvane | powerdown | 1 | 1.2 |
+| hatvane | model | 5 | 4.1 |
+| hatvane | noise | 5 | 2.7 |
+| hatvane | oscillation | 5 | 18.7 |
+| hatvane | oscillation_ratio | 5 | 23.1 |
+| hatvane | powerdown | 1 | 0.7 |
 | hatvane | stability | 5 | 3.1 |
-| hatvane | stage | 15 | 83.3 |
-| hatvane | tune | 5 | 3.5 |
-| hatvane | wakeup | 5 | 36.2 |
-| resonator | core_loop | 5 | 3.1 |
-| all | | | 190.4 |
+| hatvane | stage | 15 | 77.9 |
+| hatvane | tune | 5 | 2.3 |
+| hatvane | wakeup | 5 | 32.6 |
+| resonator | core_loop | 5 | 3.0 |
+| all | | | 173.7 |
 
-That is over the budget of 180 CPU-minutes (signoff/pending:
-ci_cpu_budget), and the two configurations' fault runs come on top. The
-whole `.ci/run` took 30.3 minutes on 8 cores and 197.9 CPU-minutes of user
-time (`time`). The check before this one counted 461.2 CPU-minutes in the
-same testbenches at the same corners and samples; the testbenches that
-this revision left alone (oscillation, wakeup, stage) fell by the same
-factor of about 2.4, which points to the machine rather than to the
-testbenches. The stage testbench's 15 whole-stage transients, the wake-up's
-and the two oscillation testbenches take 86% of it.
+That is within the budget of 180 CPU-minutes, by 6.3, and the two
+configurations' fault runs come on top. The whole `.ci/run` took 27.5
+minutes on 8 cores and 181.0 CPU-minutes of user time (`time`). The whole
+check of 3754ca3, with the same figures but the OTA's noise run in every
+block run, counted 190.4 CPU-minutes. The check of the session before
+counted 461.2 CPU-minutes in the same testbenches at the same corners and
+samples, and the testbenches that were left alone since (oscillation,
+wakeup, stage) fell by the same factor of about 2.4,
+which points to the machine rather than to the testbenches; the margin
+holds on a machine of this speed only. The block run measures the OTA's
+noise only for the model testbench, which took about 4 CPU-seconds out of
+every other command testbench's block run. The stage testbench's 15
+whole-stage transients, the wake-up's and the two oscillation testbenches
+take 87% of the total.
 
 ## 4. Testbenches
 
